@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+from collections import namedtuple
 from pathlib import Path
 
 DEVICE = "sg13_lv_nmos"
@@ -29,114 +30,109 @@ CASCODE_LENGTH = 0.5
 CASCODE_FINGER_WIDTH = 1.0
 SWITCH_TOP_WIDTH = 4.5
 
-# wire-load estimates in fF, per unit for the scattered tail nets
-WIRE_VBN = 500
-WIRE_VCAS = 50
-WIRE_SUM = 100
-WIRE_DUMP = 100
-WIRE_GATE = 10
-WIRE_TAIL_PER_UNIT = 2.5
-
 PORTS = ["VSS", "vbn", "vcas", "SUM", "DUMP"]
 PORTS += [f"{prefix}{k}" for k in range(8) for prefix in ("q", "qb")]
 PORTS += ["qcal", "qbcal", "qrnd", "qbrnd"]
 PORTS += [f"{prefix}{k}_{j}" for k in TRIMMED_CELLS for j in range(TRIM_BITS)
           for prefix in ("t", "tb")]
 
+# A stack is a series string of unit-width sources from top to VSS. The layout draws
+# the same records, so the drawn array and the netlist come from one description.
+Stack = namedtuple("Stack", "name top count length kind reason")
+Device = namedtuple("Device", "name drain gate source width length fingers reason")
+
 
 def size(value):
     return f"{value:.2f}".rstrip("0").rstrip(".") + "u"
 
 
-def nmos(name, drain, gate, source, width, length, reason, fingers=1):
-    return (f"x{name} {drain} {gate} {source} VSS {DEVICE} "
-            f"w={size(width)} l={size(length)} ng={fingers}  ; {reason}")
-
-
-def stack(name, top, count, length, reason):
-    lines = []
-    nodes = [top] + [f"{name}_{i}" for i in range(1, count)] + ["VSS"]
-    for i in range(count):
-        lines.append(nmos(f"{name}_{i + 1}", nodes[i], "vbn", nodes[i + 1],
-                          UNIT_WIDTH, length, reason))
-    return lines
+def stack_devices(source):
+    nodes = ([source.top] + [f"{source.name}_{i}" for i in range(1, source.count)]
+             + ["VSS"])
+    return [Device(f"{source.name}_{i + 1}", nodes[i], "vbn", nodes[i + 1], UNIT_WIDTH,
+                   source.length, 1, source.reason) for i in range(source.count)]
 
 
 def weight_width(top_width, weight_lsb):
     return max(MINIMUM_WIDTH, round(top_width * weight_lsb / 128, 2))
 
 
-def steered_cell(label, units_lsb):
+def steered_devices(label, units_lsb):
     tail = f"tail{label}"
     common = f"common{label}"
     cascode = weight_width(CASCODE_TOP_WIDTH, units_lsb)
     fingers = max(1, round(cascode / CASCODE_FINGER_WIDTH))
     switch = weight_width(SWITCH_TOP_WIDTH, units_lsb)
     return [
-        nmos(f"cascode{label}", common, "vcas", tail, cascode, CASCODE_LENGTH,
-             "width scales with cell current, weak inversion"
-             + (", 1 um fingers" if fingers > 1 else ""), fingers),
-        nmos(f"on{label}", "SUM", f"q{label}", common, switch, SWITCH_LENGTH,
-             "width scales with cell current, minimum length"),
-        nmos(f"off{label}", "DUMP", f"qb{label}", common, switch, SWITCH_LENGTH,
-             "matches its partner"),
+        Device(f"cascode{label}", common, "vcas", tail, cascode, CASCODE_LENGTH, fingers,
+               "width scales with cell current, weak inversion"
+               + (", 1 um fingers" if fingers > 1 else "")),
+        Device(f"on{label}", "SUM", f"q{label}", common, switch, SWITCH_LENGTH, 1,
+               "width scales with cell current, minimum length"),
+        Device(f"off{label}", "DUMP", f"qb{label}", common, switch, SWITCH_LENGTH, 1,
+               "matches its partner"),
     ]
 
 
-def unit_reason():
-    return "40 nA unit, 27 um2 for 1.5 % matching"
+def unit(label, index):
+    return Stack(f"unit{label}_{index}", f"tail{label}", UNIT_STACK, UNIT_LENGTH, "unit",
+                 "40 nA unit, 27 um2 for 1.5 % matching")
+
+
+def groups():
+    """Returns (title, entries) in netlist order; an entry is a Stack or a Device."""
+    found = []
+    for k, count in enumerate(BINARY_UNITS):
+        entries = [unit(k, i) for i in range(count)]
+        if k in TRIMMED_CELLS:
+            length, count = HALF_SOURCE
+            entries.append(Stack(f"half{k}", f"tail{k}", count, length, "half",
+                                 "0.5 LSB, two unit stacks in series"))
+            for j, (length, count) in enumerate(TRIM_SOURCES):
+                node = f"trim{k}_{j}"
+                entries.append(Stack(node, node, count, length, "trim",
+                                     f"{0.2 * 2 ** j:.1f} LSB trim, unit width over "
+                                     f"{count * length:g} um"))
+                for switch, drain, gate in (("trimon", f"tail{k}", "t"),
+                                            ("trimoff", "DUMP", "tb")):
+                    entries.append(Device(f"{switch}{k}_{j}", drain, f"{gate}{k}_{j}", node,
+                                          MINIMUM_WIDTH, SWITCH_LENGTH, 1,
+                                          "static switch at nA, minimum"))
+        entries += steered_devices(str(k), 2 ** k)
+        found.append((f"cell {k}", entries))
+
+    found.append(("calibration unit", [unit("cal", 0)] + steered_devices("cal", 1)))
+    length, count = ROUND_SOURCE
+    found.append(("rounding source",
+                  [Stack("round", "tailrnd", count, length, "round",
+                         "0.1 LSB, ten unit stacks in series")]
+                  + steered_devices("rnd", 0.1)))
+    return found
+
+
+def stacks():
+    return [entry for _, entries in groups() for entry in entries if isinstance(entry, Stack)]
+
+
+def switch_devices():
+    return [entry for _, entries in groups() for entry in entries if isinstance(entry, Device)]
+
+
+def device_line(device):
+    return (f"x{device.name} {device.drain} {device.gate} {device.source} VSS {DEVICE} "
+            f"w={size(device.width)} l={size(device.length)} ng={device.fingers}  "
+            f"; {device.reason}")
 
 
 def netlist():
     lines = ["* generated by cells/gen_array.py, do not edit", ""]
     lines.append(f".subckt lc_array {' '.join(PORTS)}")
-
-    for k, count in enumerate(BINARY_UNITS):
+    for title, entries in groups():
         lines.append("")
-        lines.append(f"* cell {k}")
-        for i in range(count):
-            lines += stack(f"unit{k}_{i}", f"tail{k}", UNIT_STACK, UNIT_LENGTH,
-                           unit_reason())
-        weight = 2 ** k
-        if k in TRIMMED_CELLS:
-            length, count = HALF_SOURCE
-            lines += stack(f"half{k}", f"tail{k}", count, length,
-                           "0.5 LSB, two unit stacks in series")
-            for j, (length, count) in enumerate(TRIM_SOURCES):
-                node = f"trim{k}_{j}"
-                lines += stack(node, node, count, length,
-                               f"{0.2 * 2 ** j:.1f} LSB trim, unit width over {count * length:g} um")
-                lines.append(nmos(f"trimon{k}_{j}", f"tail{k}", f"t{k}_{j}", node,
-                                  MINIMUM_WIDTH, SWITCH_LENGTH,
-                                  "static switch at nA, minimum"))
-                lines.append(nmos(f"trimoff{k}_{j}", "DUMP", f"tb{k}_{j}", node,
-                                  MINIMUM_WIDTH, SWITCH_LENGTH,
-                                  "static switch at nA, minimum"))
-        lines += steered_cell(str(k), weight)
-
-    lines.append("")
-    lines.append("* calibration unit")
-    lines += stack("unitcal_0", "tailcal", UNIT_STACK, UNIT_LENGTH, unit_reason())
-    lines += steered_cell("cal", 1)
-
-    lines.append("")
-    lines.append("* rounding source")
-    length, count = ROUND_SOURCE
-    lines += stack("round", "tailrnd", count, length, "0.1 LSB, ten unit stacks in series")
-    lines += steered_cell("rnd", 0.1)
-
-    # wire loads
-    lines.append("")
-    lines.append("* wire-load estimates until the array is extracted")
-    loads = [("vbn", WIRE_VBN), ("vcas", WIRE_VCAS), ("SUM", WIRE_SUM), ("DUMP", WIRE_DUMP)]
-    for k, count in enumerate(BINARY_UNITS):
-        loads.append((f"tail{k}", WIRE_TAIL_PER_UNIT * count))
-    for label in [str(k) for k in range(8)] + ["cal", "rnd"]:
-        loads.append((f"q{label}", WIRE_GATE))
-        loads.append((f"qb{label}", WIRE_GATE))
-    for net, femto in loads:
-        lines.append(f"cwire_{net} {net} VSS {femto:g}f")
-
+        lines.append(f"* {title}")
+        for entry in entries:
+            devices = stack_devices(entry) if isinstance(entry, Stack) else [entry]
+            lines += [device_line(device) for device in devices]
     lines.append("")
     lines.append(".ends lc_array")
     return "\n".join(lines) + "\n"

@@ -41,6 +41,14 @@ def test_every_unit_is_its_own_stack_of_three():
     assert Counter(cell for cell, _ in stacks) == UNITS
 
 
+def test_every_element_is_a_kit_device():
+    # extraction gives the wiring, so the schematic holds no ideal element
+    body = [line.split(";")[0].split() for line in NETLIST.read_text().splitlines()]
+    elements = [fields for fields in body if fields and not fields[0].startswith(("*", "."))]
+    assert elements and all(fields[0].startswith("x") and "sg13_lv_nmos" in fields
+                            for fields in elements)
+
+
 def test_netlist_is_what_the_generator_types_out(tmp_path):
     output = tmp_path / "lc_array.sp"
     subprocess.run([sys.executable, str(CELLS / "gen_array.py"), str(output)], check=True)
