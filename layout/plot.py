@@ -12,7 +12,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build/gds/lc_array.gds")
     parser.add_argument("png", nargs="?", type=Path, default=ROOT / "doc/lc_array.png")
-    parser.add_argument("--width", type=int, default=640)
+    parser.add_argument("--width", type=int, default=400)
     arguments = parser.parse_args()
     if not arguments.gds.is_file():
         raise SystemExit(f"no layout at {arguments.gds}")
@@ -26,6 +26,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     box = view.active_cellview().layout().top_cell().dbbox()
     height = int(arguments.width * box.height() / box.width()) + 1
     view.save_image(str(arguments.png), arguments.width, height)

@@ -2,6 +2,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "cells"))
@@ -10,27 +12,73 @@ import gen_array  # noqa: E402
 import lc_array  # noqa: E402
 
 
+def fractional_sources():
+    return [s for s in gen_array.stacks() if s.kind != "unit" or s.top == "tailcal"]
+
+
 def test_grid_holds_the_netlist_units_point_symmetric():
-    slots = lc_array.main_grid(9000)
-    assert slots[lc_array.CENTRE, lc_array.CENTRE] == "0"
-    last = lc_array.GRID - 1
+    slots = lc_array.main_grid()
+    assert slots[lc_array.CENTRE_ROW, lc_array.CENTRE_COLUMN] == "0"
     for (r, c), cell in slots.items():
-        assert slots[last - r, last - c] == cell
+        assert slots[lc_array.mirror(r, c)] == cell
     assert Counter(slots.values()) == {str(k): n for k, n in enumerate(gen_array.BINARY_UNITS)}
 
 
+def test_every_slot_is_filled_once():
+    plan = lc_array.plan()
+    assert set(plan) == {(r, c) for r in range(lc_array.ROWS) for c in range(lc_array.COLUMNS)}
+    units = [segment for segment in plan.values() if segment.owner.isdigit()]
+    assert len(units) == sum(gen_array.BINARY_UNITS)
+
+
 def test_fractional_group_holds_every_fractional_stack_once():
-    sources = [s for s in gen_array.stacks() if s.kind != "unit" or s.top == "tailcal"]
-    rows = lc_array.fraction_rows(sources)
-    tops = {f"{source.name}_link": source.top for source in sources}
-    wanted = Counter()
-    for source in sources:
-        wanted[source.top] += source.count
+    slots = lc_array.fraction_slots()
     found = Counter()
-    for runs in rows:
-        columns = [c for run in runs for c in run.columns]
-        assert len(columns) == len(set(columns))
-        for run in runs:
-            assert 0 <= min(run.columns) and max(run.columns) < lc_array.GRID
-            found[tops.get(run.top, run.top)] += sum(len(segment) for segment in run.lengths)
-    assert found == wanted
+    for segment in slots.values():
+        found[segment.owner] += len(segment.lengths)
+    assert found == {source.name: source.count for source in fractional_sources()}
+    for (r, c), segment in slots.items():
+        assert slots[lc_array.mirror(r, c)].owner == segment.owner
+
+
+def test_each_fractional_stack_is_centred_on_the_grid():
+    slots = lc_array.fraction_slots()
+    for source in fractional_sources():
+        x, y = lc_array.centroid([(place, segment) for place, segment in slots.items()
+                                  if segment.owner == source.name])
+        assert abs(x) < 0.01, source.name
+        # an odd gate count leaves one gate's share of the row offset
+        limit = 0.01 if source.count % 2 == 0 else 1.5
+        assert abs(y) < limit, (source.name, y)
+
+
+def test_each_cell_is_centred_on_the_grid():
+    plan = lc_array.plan()
+    for k in range(len(gen_array.BINARY_UNITS)):
+        x, y = lc_array.centroid([(place, segment) for place, segment in plan.items()
+                                  if segment.owner == str(k)])
+        assert abs(x) < 0.01 and abs(y) < 0.01, k
+
+
+def test_a_moved_slot_breaks_the_centroid():
+    plan = lc_array.plan()
+    cell_5 = [(place, segment) for place, segment in plan.items() if segment.owner == "5"]
+    (r, c), segment = cell_5[0]
+    moved = [((r, c), segment) for (r, c), segment in cell_5[1:]]
+    moved.append(((r + 2 if r < lc_array.CENTRE_ROW else r - 2, c), segment))
+    x, y = lc_array.centroid(moved)
+    assert abs(y) > 0.05
+
+
+def test_a_plan_that_leaves_out_a_stack_fails(monkeypatch):
+    monkeypatch.setattr(lc_array, "FRACTION_PLAN", lc_array.FRACTION_PLAN[:-1])
+    with pytest.raises(AssertionError, match="round"):
+        lc_array.fraction_slots()
+
+
+def test_a_plan_with_a_wrong_gate_count_fails(monkeypatch):
+    plan = [list(runs) for runs in lc_array.FRACTION_PLAN]
+    plan[0] = [("unitcal_0", 2, [2], [2])]
+    monkeypatch.setattr(lc_array, "FRACTION_PLAN", plan)
+    with pytest.raises(AssertionError, match="unitcal_0"):
+        lc_array.fraction_slots()
