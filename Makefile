@@ -1,11 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/lerpcurrent.toml
+CONFIGS := signoff/lc_array.toml $(CONFIG)
 
-.PHONY: all build array stimulus cosim test signoff channel check clean
+GENERATED := cells/lc_array.sp benches/top_stimulus.inc benches/step_stimulus.inc \
+	benches/driver_stimulus.inc benches/comp_stimulus.inc
+
+.PHONY: all build array stimulus cosim layout plot generated test signoff channel check clean
 
 all: build
 
-build: array stimulus cosim
+build: array stimulus cosim layout
 
 array:
 	$(PYTHON) cells/gen_array.py
@@ -13,24 +17,38 @@ array:
 stimulus:
 	$(PYTHON) benches/gen_stimulus.py benches
 
+layout: array
+	$(PYTHON) layout/lc_array.py
+
+plot: layout
+	$(PYTHON) layout/plot.py
+
 cosim: build/rtl/lc_cal_cosim.vvp
 
 build/rtl/lc_cal_cosim.vvp: rtl/lc_cal.sv benches/lc_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s lc_cal_cosim -o $@ $^
 
+# the generators' outputs must equal their committed copies
+generated: array stimulus
+	@changed=$$(git status --porcelain -- $(GENERATED)) || \
+		{ echo "git cannot compare the generated files"; exit 1; }; \
+	if [ -n "$$changed" ]; then \
+		echo "generated files differ from their committed copies:"; echo "$$changed"; exit 1; \
+	fi
+
 test:
 	$(PYTHON) -m pytest -q
 
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # whole channel at typical: power-up, calibration, carry ramps, results
 channel: build
 	signoff sim $(CONFIG) top --corner tt --samples 0
 
-check: build test
-	signoff run $(CONFIG); status=$$?; \
+check: build generated test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

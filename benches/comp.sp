@@ -30,13 +30,13 @@ ven enable 0 pwl(0 0 2u {vdd} {idle} {vdd} {idle + 2n} 0)
 xen comp_en enable vddd 0 sg13g2_buf_1
 
 * clocks from logic cells
+* The trial clocks, row phases and bisection window come from benches/comp_stimulus.inc.
+.include benches/comp_stimulus.inc
 * A long auto-zero before the first trial clears the state left by the ramp.
 vazfirst az_first 0 pwl(0 0 4u 0 4.002u {vdd} {start + 10n} {vdd} {start + 12n} 0)
-vaztrial az_trial 0 pulse(0 {vdd} {start + 2n} 2n 2n {azwidth - 2n} {cycle})
 vazend az_end 0 pwl(0 {vdd} {idle - 0.5u} {vdd} {idle - 0.5u + 2n} 0)
 xazor az_or az_first az_trial vddd 0 sg13g2_or2_1
 xazand az az_or az_end vddd 0 sg13g2_and2_1
-vstrobe strobe_trial 0 pulse(0 {vdd} {start + azwidth + 1u + 1n} 2n 2n {1u - 2n} {cycle})
 xstrobeand strobe strobe_trial az_end vddd 0 sg13g2_and2_1
 
 * row level
@@ -44,8 +44,6 @@ xstrobeand strobe strobe_trial az_end vddd 0 sg13g2_and2_1
 * difference saturates the preamplifier runs first, with the same B level, so the measured trial
 * starts from a saturated preamplifier as in the trim search. In the first-trial case the row sits
 * 90 mV lower until the middle of a two-cycle auto-zero, as before the first trial of a cell.
-vaphase aphase 0 pulse(0 1 {start + 0.5u + (1 - first)*3u} 5n 5n {azwidth - 5n} {period})
-vlow low 0 pulse(0 1 {start + 0.5u - first*1u} 5n 5n {1u - 5n} {period})
 brow row_source 0 v = {vmid} + v(delta)*(1 - v(aphase)) - {level}*v(low)
 xrow row_source row 0 rppd w=1u l=3.7u b=0  ; about 1 kOhm
 
@@ -55,7 +53,6 @@ xnext next out vddd 0 sg13g2_inv_1
 
 * bisection
 * After each trial delta moves by half the previous step, down if out was high.
-vwindow window 0 pulse(0 1 {start + period + 10n} 10n 10n 80n {period})
 bstep 0 delta i = v(window)*{span}/90n*pow(0.5, floor((time - {start})/{period}))*(v(out) > {vdd/2} ? -1 : 1)
 cdelta delta 0 1
 rdelta delta 0 1t

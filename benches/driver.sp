@@ -2,6 +2,7 @@ switch drivers and array through the 127 to 128 carry and back
 
 .include cells/lc_tia.sp
 .include cells/lc_dump.sp
+.include benches/driver_stimulus.inc
 
 * supplies and references
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -23,8 +24,7 @@ xrow_c row_c 0 cap_cmim w=36u l=36u
 * clock
 * Rising edges at 0.5 us plus whole periods. Codes change 0.1 us after a rising edge
 * and reach the switches on the next falling edge.
-vclock clock_src 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
-rclock clock_src clock_in 1k
+rclock clock_source clock_in 1k
 xclock_buffer clock clock_in vddd 0 sg13g2_buf_1
 
 * codes 0, 127, 128, 127

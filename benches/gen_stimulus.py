@@ -2,20 +2,47 @@ import sys
 from pathlib import Path
 
 EDGE_NS = 2
-CARRY_RAMP = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
+# Full scale comes first, so that no carry code is read right after a full-scale step. During reset
+# the comparator auto-zeroes on ROW, and its sampling capacitor slews for most of a cycle after
+# such a step, which left the next code's level 0.24 LSB low.
+CARRY_RAMP = [255, 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
 
 # top: codes change on falling clock edges (whole microseconds) and are registered half a period later
-# The comparator's bias switches on at the first clock edge after reset release and moves the
-# cell currents for part of a cycle, so the last code before release is code 5, which no carry
-# uses.
 TOP_CODES = ([(t, 0) for t in range(0, 10)]
              + [(10 + i, code) for i, code in enumerate(CARRY_RAMP)]
-             + [(26, 5), (27, 0)]
-             + [(76 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
+             + [(26, 0)]
+             + [(85 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
 TOP_RELEASE_US = 27.2
+TOP_STOP_US = 103
 
 # step: codes change just after the rising edge and reach the switches on the next falling edge
 STEP_CODES = [(0, 0)] + [(10.6 + i, code) for i, code in enumerate([0, 255, 127, 128, 0, 255])]
+STEP_STOP_US = 17
+
+# driver: 1 ns clock edges through the 127 to 128 carry and back
+DRIVER_STOP_US = 14
+
+# comparator: trial clocks in the deck's own parameters, so that alterparam moves them
+COMPARATOR_TRAINS = [
+    ("vaztrial", "az_trial", "0", "{vdd}", "start + 2n", "2n", "2n", "azwidth - 2n", "cycle"),
+    ("vstrobe", "strobe_trial", "0", "{vdd}", "start + azwidth + 1u + 1n", "2n", "2n", "1u - 2n",
+     "cycle"),
+    ("vaphase", "aphase", "0", "1", "start + 0.5u + (1 - first)*3u", "5n", "5n", "azwidth - 5n",
+     "period"),
+    ("vlow", "low", "0", "1", "start + 0.5u - first*1u", "5n", "5n", "1u - 5n", "period"),
+    ("vwindow", "window", "0", "1", "start + period + 10n", "10n", "10n", "80n", "period"),
+]
+COMPARATOR_PULSES = 24
+
+# breakpoints through each strobe's decision, from the middle of its ramp on
+COMB_START = "start + azwidth + 1u + 1.3n"
+COMB_SPACING_PS = 25
+COMB_CORNERS = 80
+
+
+def wrap(points):
+    pairs = [f"{time} {value}" for time, value in points]
+    return "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
 
 
 def pwl(changes, level):
@@ -26,8 +53,44 @@ def pwl(changes, level):
         start = time_us * 1e-6
         points.append((start, points[-1][1]))
         points.append((start + EDGE_NS * 1e-9, level(value)))
-    pairs = [f"{time:.9g} {value}" for time, value in points]
-    return "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+    return wrap([(f"{time:.9g}", value) for time, value in points])
+
+
+# Pulse trains are typed out as PWL sources, never as pulse sources. ngspice finds a pulse's
+# place in its period with floor() of a quotient, which at some edges falls one period short, so
+# the source never posts the end of that ramp as a breakpoint. The first step after the edge then
+# spans the whole ramp and the latches diverge. A PWL posts each corner at its own time.
+def pulse_train(name, node, low, high, delay, rise, fall, width, period, count):
+    corners = []
+    for k in range(count):
+        corners += [(f"{delay} + {k}*({period})", low),
+                    (f"{delay} + {k}*({period}) + {rise}", high),
+                    (f"{delay} + {k}*({period}) + {rise} + {width}", high),
+                    (f"{delay} + {k}*({period}) + {rise} + {width} + {fall}", low)]
+    points = [("0", low)] + [("{" + time + "}", value) for time, value in corners]
+    return f"{name} {node} 0 pwl({wrap(points)})"
+
+
+# A latch that resolves a small input regenerates within a few tens of picoseconds, and a step
+# that spans the whole flip sends the kit's MOS models, which limit no voltage between Newton
+# iterations, to NaN. A source on its own node posts corners every 25 ps there, which no step
+# can cross.
+def comb_source(name, node, start, period, count):
+    points = [("0", "0")]
+    for k in range(count):
+        for corner in range(COMB_CORNERS):
+            level = "1m" if corner % 2 else "0"
+            points.append((f"{{{start} + {k}*({period}) + {corner * COMB_SPACING_PS}p}}", level))
+    return f"{name} {node} 0 pwl({wrap(points)})"
+
+
+def clock_source(name, node, edge_ns, stop_us):
+    points = [(0.0, "0")]
+    for cycle in range(int(stop_us)):
+        start = (cycle + 0.5) * 1e-6
+        points += [(start, "0"), (start + edge_ns * 1e-9, "{vdd}"),
+                   (start + 0.5e-6, "{vdd}"), (start + 0.5e-6 + edge_ns * 1e-9, "0")]
+    return f"{name} {node} 0 pwl({wrap([(f'{time:.9g}', value) for time, value in points])})"
 
 
 def bit_sources(codes, node):
@@ -41,12 +104,20 @@ def bit_sources(codes, node):
 
 def main(folder):
     header = "* generated by benches/gen_stimulus.py, do not edit"
-    top = [header] + bit_sources(TOP_CODES, "d")
+    top = [header, clock_source("vclk", "clk_source", EDGE_NS, TOP_STOP_US)]
+    top += bit_sources(TOP_CODES, "d")
     top.append(f"vrst_n rst_n_source 0 pwl(0 0 {TOP_RELEASE_US}u 0 "
                f"{TOP_RELEASE_US * 1e-6 + EDGE_NS * 1e-9:.9g} {{vdd}})")
     Path(folder, "top_stimulus.inc").write_text("\n".join(top) + "\n")
-    step = [header] + bit_sources(STEP_CODES, "d")
+    step = [header, clock_source("vclk", "clk_source", EDGE_NS, STEP_STOP_US)]
+    step += bit_sources(STEP_CODES, "d")
     Path(folder, "step_stimulus.inc").write_text("\n".join(step) + "\n")
+    driver = [header, clock_source("vclock", "clock_source", 1, DRIVER_STOP_US)]
+    Path(folder, "driver_stimulus.inc").write_text("\n".join(driver) + "\n")
+    comparator = [header] + [pulse_train(*train, COMPARATOR_PULSES) for train in COMPARATOR_TRAINS]
+    comparator.append(comb_source("vcomb", "comb", COMB_START, "cycle", COMPARATOR_PULSES))
+    comparator.append("rcomb comb 0 1meg")
+    Path(folder, "comp_stimulus.inc").write_text("\n".join(comparator) + "\n")
 
 
 if __name__ == "__main__":

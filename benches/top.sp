@@ -19,7 +19,6 @@ vref_in vref_source 0 0.5
 xref_r vref_source vref 0 rppd w=0.5u l=19u b=0
 
 * clock, reset and code through 500 Ohm with 2 ns edges
-vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclk_r clk_source clk 0 rppd w=0.5u l=0.9u b=0
 xrst_r rst_n_source rst_n 0 rppd w=0.5u l=0.9u b=0
 xd0_r d0_source d0 0 rppd w=0.5u l=0.9u b=0
@@ -43,10 +42,13 @@ set num_threads=1
 * keep the default truncation tolerance, which the bridges of the trim logic would cut to 1
 set xtrtol=7
 save row clk rst_n cal_done d0 d1 d2 d3 d4 d5 d6 d7 vdda#branch vddd#branch
-tran 2n 94u 0 20n
+* calibration trace: trims, decisions and the comparator's inner nodes
+save xdut.comp_en xdut.az xdut.strobe xdut.comp_buf xdut.bcal xdut.brnd xdut.vbn xdut.vcas xdut.sum xdut.dump xdut.xcomp.sample xdut.xcomp.stage1 xdut.xcomp.stage1_held xdut.xcomp.stage2_p xdut.xcomp.stage2_n xdut.t5_0 xdut.t5_1 xdut.t5_2 xdut.t5_3 xdut.t6_0 xdut.t6_1 xdut.t6_2 xdut.t6_3 xdut.t7_0 xdut.t7_1 xdut.t7_2 xdut.t7_3
+tran 2n 103u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata top.txt row clk rst_n cal_done d0 d1 d2 d3 d4 d5 d6 d7
+wrdata calibration.txt row clk xdut.comp_en xdut.az xdut.strobe xdut.comp_buf xdut.bcal xdut.brnd xdut.vbn xdut.vcas xdut.sum xdut.dump xdut.xcomp.sample xdut.xcomp.stage1 xdut.xcomp.stage1_held xdut.xcomp.stage2_p xdut.xcomp.stage2_n xdut.t5_0 xdut.t5_1 xdut.t5_2 xdut.t5_3 xdut.t6_0 xdut.t6_1 xdut.t6_2 xdut.t6_3 xdut.t7_0 xdut.t7_1 xdut.t7_2 xdut.t7_3
 
 * A failed measure keeps the value it had, so each starts negative and a miss cannot pass.
 let release = 0
@@ -58,8 +60,16 @@ echo "done_cycles = $&cycles"
 
 let idd = -(i(vdda) + i(vddd))
 let idd_full = -1
-meas tran idd_full avg idd from=93.3u to=93.9u
+meas tran idd_full avg idd from=102.3u to=102.9u
 let idd_ua = idd_full * 1e6
 echo "idd_fs_ua = $&idd_ua"
+
+* supply current with the comparator active, averaged over the trials of cells 6 and 7
+let idd_search = -1
+let search_from = release + 25u
+let search_to = done - 1u
+meas tran idd_search avg idd from=$&search_from to=$&search_to
+let idd_cal_ua = idd_search * 1e6
+echo "idd_cal_ua = $&idd_cal_ua"
 .endc
 .end

@@ -9,7 +9,8 @@ xrc IREF vcas rs1 VSS sg13_lv_nmos w=3.2u l=0.5u ng=1  ; current density of the 
 * gate line regulator
 * The line carries about 45 pF of unit gates, so a plain diode at 1 uA would settle in 20 us.
 * The amplifier drives the line and holds IREF at vcas instead. The replica node integrates too,
-* so rdamp and cdamp put a zero below crossover. No DC current leaves the replica node.
+* so rdamp, across the amplifier's inputs, holds that node's gain near 7 and leaves the line's
+* pole dominant. No DC current leaves the replica node.
 xpt tail pgate VDDA VDDA sg13_lv_pmos w=8u l=4u ng=1  ; 2 uA tail for the loop bandwidth at ff and 70 C, four of the diode's 0.5 uA
 xpp ota_d IREF tail tail sg13_lv_pmos w=8u l=2u ng=1  ; wide input pair in weak inversion for gm and offset
 xpn vbn vcas tail tail sg13_lv_pmos w=8u l=2u ng=1

@@ -87,4 +87,22 @@ xinv_t7_2 tb7_2 t7_2_o VDDD VSS sg13g2_inv_1
 xbuf_t7_3 t7_3 t7_3_o VDDD VSS sg13g2_buf_1
 xinv_t7_3 tb7_3 t7_3_o VDDD VSS sg13g2_inv_1
 
+* wire-load estimates until the channel is drawn
+cwire_clock clock VSS 100f
+cwire_b0 b0 VSS 10f
+cwire_b1 b1 VSS 10f
+cwire_b2 b2 VSS 10f
+cwire_b3 b3 VSS 10f
+cwire_b4 b4 VSS 10f
+cwire_b5 b5 VSS 10f
+cwire_b6 b6 VSS 10f
+cwire_b7 b7 VSS 10f
+cwire_bcal bcal VSS 10f
+cwire_brnd brnd VSS 10f
+cwire_ib_tia ib_tia VSS 20f
+cwire_ib_dump ib_dump VSS 20f
+cwire_ib_comp ib_comp VSS 20f
+cwire_vref VREF VSS 50f
+cwire_row ROW VSS 50f
+
 .ends lc_top

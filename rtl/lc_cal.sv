@@ -22,7 +22,7 @@ module lc_cal (
 
     typedef enum logic [2:0] {
         Settle,
-        FirstA,
+        SettleA,
         PhaseA,
         PhaseB,
         PhaseC,
@@ -41,14 +41,14 @@ module lc_cal (
         next_phase = phase;
         next_target = target;
         case (phase)
-            Settle: if (settle_count == LastSettleCycle) next_phase = FirstA;
-            FirstA: next_phase = PhaseA;
+            Settle: if (settle_count == LastSettleCycle) next_phase = SettleA;
+            SettleA: next_phase = PhaseA;
             PhaseA: next_phase = PhaseB;
             PhaseB: next_phase = PhaseC;
             PhaseC: begin
-                if (trim_bit != 2'd0) next_phase = PhaseA;
+                if (trim_bit != 2'd0) next_phase = SettleA;
                 else if (target != 2'd2) begin
-                    next_phase = FirstA;
+                    next_phase = SettleA;
                     next_target = target + 2'd1;
                 end else next_phase = Done;
             end
@@ -84,20 +84,23 @@ module lc_cal (
     end
 
     // controls, registered from the next phase so they change just after the rising edge
-    // The preamplifier auto-zeroes through the settling cycles too, so its reference side has
-    // converged from power-up before the first trial.
+    // The comparator is biased and auto-zeroes from reset on, because its 4 pF sampling
+    // capacitors charge from weak sources and were still creeping at the first trial when the
+    // bias came on only at reset release. Each trial holds phase A for two cycles, since its
+    // code reaches ROW only at the falling edge and half a cycle left the auto-zero loop
+    // unsettled by about 0.1 LSB.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cal <= 1'b0;
             rnd <= 1'b0;
-            az <= 1'b0;
+            az <= 1'b1;
             strobe <= 1'b0;
-            comp_en <= 1'b0;
+            comp_en <= 1'b1;
             cal_done <= 1'b0;
         end else begin
             cal <= next_phase == PhaseB || next_phase == PhaseC;
             rnd <= next_phase == PhaseB || next_phase == PhaseC;
-            az <= next_phase == Settle || next_phase == FirstA || next_phase == PhaseA;
+            az <= next_phase == Settle || next_phase == SettleA || next_phase == PhaseA;
             strobe <= next_phase == PhaseC;
             comp_en <= next_phase != Done;
             cal_done <= next_phase == Done;
@@ -109,7 +112,7 @@ module lc_cal (
 
     always_ff @(posedge clk) begin
         if (!rst_n || next_phase == Done) bits <= d;
-        else if (next_phase == FirstA || next_phase == PhaseA) bits <= target_code;
+        else if (next_phase == SettleA || next_phase == PhaseA) bits <= target_code;
         else if (next_phase == PhaseB || next_phase == PhaseC) bits <= target_code - 8'd1;
         else bits <= '0;
     end

@@ -18,8 +18,8 @@ trimmed against the cells below them, so that the major carries meet 0.5 LSB DNL
 
 The switch drivers are gated-D latches whose output inverters rise fast and fall slowly, so that
 one switch of a pair turns on before its partner turns off and every cascode stays in saturation.
-Off-side currents return to DUMP, a node held at VREF by its own follower, so the TIA's output
-stage never carries the overlap current of a switch pair.
+Off-side currents return to DUMP, a node held at VREF by its own follower, so a switch pair in its
+crossover connects its cell to DUMP and SUM but never ROW to SUM.
 
 ## Results
 
@@ -67,12 +67,13 @@ logic bench and the logic's flow are not built yet, so their rows are open.
 ## Operation
 
 D is registered on the rising edge, the drivers pass it on the falling edge, and ROW settles within
-the following half period. While RST_N is low the trims sit at mid code and the code path is live.
-After reset release the bias settles for 8 cycles, then each top cell (5, 6, 7) gets a 4-bit
-successive approximation, MSB first. A decision takes three cycles: the cell alone while the
-comparator auto-zeroes (A), the cells below it with the calibration unit and the rounding source
-(B), and the latch decision (C). Phase A is held for a second cycle before each cell's first trial,
-so cal_done rises 47 cycles after reset release. The trims then hold until the next reset.
+the following half period. While RST_N is low the trims sit at mid code, the code path is live, and
+the comparator is biased and auto-zeroes on ROW. After reset release the bias settles for 8 cycles,
+then each top cell (5, 6, 7) gets a 4-bit successive approximation, MSB first. A decision takes four
+cycles: two with the cell alone while the comparator auto-zeroes (A), one with the cells below it,
+the calibration unit and the rounding source (B), and the latch decision (C). cal_done rises 56
+cycles after reset release, the comparator's bias switches off, and the trims hold until the next
+reset.
 
 ## Tools and commands
 

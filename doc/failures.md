@@ -93,3 +93,60 @@ with finger width, so the tail node of cell 7 sat 40 mV above that of cell 3, an
 with under 0.2 V across them, pass current that grows with that voltage. The cascodes of cells 3 to
 7 are now made of 1 um fingers. Cell 7 then carries 127.95 units at tt, and the carry DNL at DC is
 -0.1 LSB at tt and ss.
+## Runs stopped where a pulse source lost its place in the period
+
+The stops at clock edges above, and those traced later at 41.5, 52.0006, 58.5, 61.5, 67.5 and
+77.503 us, share one trigger. ngspice finds a pulse source's place in its period with floor() of
+(t - td) / period. At some edges the quotient lands just below a whole number, the source takes
+the start of the ramp for the end of the previous period, and it posts no breakpoint at the end of
+the ramp. The first step after the ramp's start is then a tenth of the 20 ns tmax, so one 2 ns step
+spans the whole ramp, and the clock buffer and the driver latches diverge in the kit's MOS models,
+which limit no voltage between Newton iterations. ngspice retries from the diverged iterate, so
+every shorter step fails too. Typing out the deck's edge times and repeating that arithmetic in
+Python flags 18 of the 94 rising edges, among them all five stops above that lie on rising edges,
+and most falling edges, among them the one at 52.0 us.
+
+Every clock, code, trial and phase source is now a PWL with its corners at absolute times,
+written by benches/gen_stimulus.py, which posts each corner as its own breakpoint. In
+`signoff sim` of the top deck at tt with two mismatch samples, samples 1 and 2, which had stopped at
+41.5 and 58.5 us, finished, and the nominal run's figures were those of the earlier runs (major-carry
+DNL after calibration 0.107 LSB, supply current 32.3 uA).
+
+## Comparator bench stopped in a latch decision
+
+The comparator bench's fourth mismatch sample at tt still stopped at 19.0017 us with PWL sources.
+A trace of the latch's evaluations showed steps of 0.2 and 0.4 ns up to 19.0017266 us, then one
+0.1 ns step in which the StrongARM latch regenerated, its drain nodes went to 3e8 V and every retry
+failed from that iterate. The bisection drives the comparator's input towards zero, so its last
+trials leave the latch near its metastable point, and the flip comes suddenly and late in the
+strobe's edge. A source on its own node now posts a breakpoint every 25 ps through each strobe's
+decision window (the middle of the strobe's ramp and the 2 ns after it), which no step can cross.
+All six samples then finished. Samples 1 to 3 and 5 gave the same first-trial offsets as before to
+within 2 nV. The offsets after a saturating trial moved by up to 8 uV (eight bisection steps), in
+samples 1, 3, 5 and 6. Those trials decide inputs of a few microvolts, below the solver's node
+tolerance of 10 uV plus 1e-4 of the node voltage, so the row resolves about 10 uV. The worst sample
+gives 0.015 mV against the row's 0.07 mV.
+
+## Calibration kept cell 5 about 0.1 LSB light
+
+The carry from code 31 to 32 came out of calibration at -0.107 LSB at tt without mismatch, and
+near -0.1 LSB at ss and ff. A trace of the comparator through the search showed the first stage
+drifting after the auto-zero switch opened, with ROW unchanged: +3.4 mV at cell 5's first trial,
+about 0.1 LSB at the input, in the direction that clears the bit. Two causes added up. The
+comparator's bias came on only at reset release, and its 4 pF sampling capacitors, charged from
+the first stage and from a 0.5 uA reference diode, were still creeping when cell 5's first trial
+was decided. And each trial's code reaches ROW at the falling clock edge, half a cycle before the
+auto-zero switch opens, about three time constants of the auto-zero loop, which left 1 to 3 mV of
+drift at the later trials of every cell. The comparator is now biased and auto-zeroes from reset
+on, and every trial holds phase A for two cycles, so calibration takes 56 cycles. The drift at the
+switch's opening fell to 0.3 mV or less. Without mismatch the trimmed carries of cells 5, 6 and 7
+came to 0.079, -0.009 and 0.102 LSB at tt, 0.089, 0.026 and -0.034 LSB at ss, and 0.080, -0.025 and
+0.069 LSB at ff (`signoff sim` of the top deck at each corner, schematic), where the rounding
+search leaves at most half a 0.2 LSB trim step.
+
+## Gate pins of the switch row under minimum area
+
+The first DRC run of the drawn array failed on all 44 gate pins of the switch row. Their Metal1
+pads of 0.068 um2 and Metal2 pads of 0.09 um2 were under the minimum areas of 0.09 and 0.144 um2,
+and the 260 nm Metal1 pad gave Via1 no 50 nm end enclosure. The pads are now 0.26 by 0.40 um on
+Metal1 and 0.30 by 0.50 um on Metal2, and DRC is clean.
