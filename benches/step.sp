@@ -15,7 +15,6 @@ vref_in vref_source 0 0.5
 xref_r vref_source vref 0 rppd w=0.5u l=19u b=0
 
 * clock and code through 500 Ohm with 2 ns edges
-vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclk_r clk_source clk 0 rppd w=0.5u l=0.9u b=0
 xd0_r d0_source d0 0 rppd w=0.5u l=0.9u b=0
 xd1_r d1_source d1 0 rppd w=0.5u l=0.9u b=0
@@ -60,6 +59,22 @@ xdriverrnd vddd 0 clock 0 qrnd qbrnd lc_driver
 * row load
 xrow_r row row_load 0 rppd w=0.5u l=1.9u b=0
 xrow_c row_load 0 cap_cmim w=36u l=36u
+
+* wire load estimates
+cwire_clock clock 0 100f
+cwire_b0 b0 0 10f
+cwire_b1 b1 0 10f
+cwire_b2 b2 0 10f
+cwire_b3 b3 0 10f
+cwire_b4 b4 0 10f
+cwire_b5 b5 0 10f
+cwire_b6 b6 0 10f
+cwire_b7 b7 0 10f
+cwire_ib_tia ib_tia 0 20f
+cwire_ib_dump ib_dump 0 20f
+cwire_ib_comp ib_comp 0 20f
+cwire_vref vref 0 50f
+cwire_row row 0 50f
 
 .control
 set num_threads=1
