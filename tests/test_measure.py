@@ -99,6 +99,26 @@ def test_glitch_impulse_known_answer(amplitude):
     assert impulse == pytest.approx(abs(amplitude) * tau, rel=1e-3)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_glitch_impulse_nets_two_lobes(sign):
+    # 60 pV s up and 50 pV s down, or the reverse
+    time = np.linspace(0, 2e-6, 20001)
+    after = np.clip(time - 1e-6, 0, None)
+    lobes = 3e-3 * np.exp(-after / 20e-9) - 1e-3 * np.exp(-after / 50e-9)
+    value = 0.6 + sign * np.where(time < 1e-6, 0.0, lobes)
+    impulse = measure.glitch_impulse(time, value, 1e-6, PERIOD, 0.6)
+    assert impulse == pytest.approx(10e-12, rel=0.02)
+
+
+def test_glitch_impulse_of_balanced_lobes_is_near_zero():
+    # 30 pV s up and 30 pV s down
+    time = np.linspace(0, 2e-6, 20001)
+    after = np.clip(time - 1e-6, 0, None)
+    lobes = 1.5e-3 * np.exp(-after / 20e-9) - 0.6e-3 * np.exp(-after / 50e-9)
+    value = 0.6 + np.where(time < 1e-6, 0.0, lobes)
+    assert measure.glitch_impulse(time, value, 1e-6, PERIOD, 0.6) < 0.5e-12
+
+
 def clocked_table(schedule, level, registered, settle_tau=30e-9):
     # schedule: (code, reset, done) for each clock cycle; rising edges at k + 0.5 us
     step = 2e-9
@@ -118,7 +138,7 @@ def clocked_table(schedule, level, registered, settle_tau=30e-9):
             bits[bit, span] = VDD * (code >> bit & 1)
         reset[time >= k * PERIOD] = 0.0 if in_reset else VDD
         done[time >= k * PERIOD] = VDD if in_done else 0.0
-        applied = (k + 1) * PERIOD if registered else (k + 1) * PERIOD
+        applied = (k + 1) * PERIOD
         after = time >= applied
         target = level(code, in_reset)
         row[after] = target + (current - target) * np.exp(-(time[after] - applied) / settle_tau)
@@ -128,41 +148,157 @@ def clocked_table(schedule, level, registered, settle_tau=30e-9):
     return table
 
 
+RAMP = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
+RAW = levels_from_weights(binary({7: 0.9}))
+TRIMMED = levels_from_weights(binary({7: 0.2}))
+RAW_DNL = 1.9 * 255 / 255.9 - 1
+TRIMMED_DNL = 1.2 * 255 / 255.2 - 1
+
+
+def top_table():
+    # Reset is released in the cycle after code 5, which no carry uses, as in the top deck.
+    schedule = ([(code, True, False) for code in RAMP] + [(5, True, False)]
+                + [(0, False, False)] * 3
+                + [(code, False, True) for code in RAMP] + [(255, False, True)])
+    return clocked_table(schedule, lambda code, reset: RAW[code] if reset else TRIMMED[code],
+                         registered=True)
+
+
+def cut(table, end):
+    keep = table["time"] <= end
+    return {name: values[keep] for name, values in table.items()}
+
+
 def test_top_figures_split_raw_and_trimmed():
-    raw = levels_from_weights(binary({7: 0.9}))
-    trimmed = levels_from_weights(binary({7: 0.2}))
-    ramp = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
-    schedule = ([(code, True, False) for code in ramp] + [(0, False, False)] * 3
-                + [(code, False, True) for code in ramp] + [(255, False, True)])
-    table = clocked_table(schedule, lambda code, reset: raw[code] if reset else trimmed[code],
+    figures = measure.top_figures(top_table(), VDD)
+    assert figures["carry_dnl_raw_lsb"] == pytest.approx(RAW_DNL, abs=2e-3)
+    assert figures["carry_dnl_lsb"] == pytest.approx(TRIMMED_DNL, abs=2e-3)
+    assert figures["fs_v"] == pytest.approx(TRIMMED[255], abs=1e-5)
+    assert figures["zero_v"] == pytest.approx(TRIMMED[0], abs=1e-5)
+
+
+def test_top_figures_skip_a_window_in_which_reset_rises():
+    # Code 128 is registered in reset once more and reset rises in the middle of its window,
+    # whose level is off by 0.6 LSB.
+    schedule = ([(code, True, False) for code in RAMP] + [(128, True, False)]
+                + [(0, False, False)] * 3
+                + [(code, False, True) for code in RAMP] + [(255, False, True)])
+    table = clocked_table(schedule, lambda code, reset: RAW[code] if reset else TRIMMED[code],
                           registered=True)
+    time = table["time"]
+    table["rst_n"] = np.where(time >= 17.5e-6, VDD, 0.0)
+    table["row"] = table["row"] + np.where((time >= 17e-6) & (time < 18e-6), 0.6 * UNIT, 0.0)
     figures = measure.top_figures(table, VDD)
-    assert figures["carry_dnl_raw_lsb"] == pytest.approx(1.9 * 255 / 255.9 - 1, abs=2e-3)
-    assert figures["carry_dnl_lsb"] == pytest.approx(1.2 * 255 / 255.2 - 1, abs=2e-3)
-    assert figures["fs_v"] == pytest.approx(trimmed[255], abs=1e-5)
+    assert figures["carry_dnl_raw_lsb"] == pytest.approx(RAW_DNL, abs=2e-3)
+
+
+def test_top_figures_skip_a_window_in_which_cal_done_falls():
+    # cal_done falls in the window of the last code 255, whose level is off by 0.1 V
+    table = top_table()
+    time = table["time"]
+    table["cal_done"] = np.where(time >= 37.5e-6, 0.0, table["cal_done"])
+    table["row"] = table["row"] + np.where(time >= 37e-6, 0.1, 0.0)
+    figures = measure.top_figures(table, VDD)
+    assert figures["fs_v"] == pytest.approx(TRIMMED[255], abs=1e-5)
+
+
+@pytest.mark.parametrize("end", [8.3e-6, 28.3e-6, 37.85e-6])
+def test_top_figures_raise_when_cut(end):
+    with pytest.raises(MeasurementError):
+        measure.top_figures(cut(top_table(), end), VDD)
+
+
+def search_table(search_codes, done):
+    # Every level after the release reads half an LSB high, which a carry does not see, but
+    # a search cycle mistaken for a ramp cycle does.
+    schedule = ([(code, True, False) for code in RAMP] + [(5, True, False)]
+                + [(code, False, False) for code in search_codes])
+    if done:
+        schedule += [(code, False, True) for code in RAMP] + [(255, False, True)]
+    else:
+        schedule += [(0, False, False)]
+    return clocked_table(schedule,
+                         lambda code, reset: RAW[code] if reset else TRIMMED[code] + 0.5 * UNIT,
+                         registered=True)
+
+
+def test_top_figures_leave_out_the_search_cycles():
+    figures = measure.top_figures(search_table([128, 64, 32], done=True), VDD)
+    assert figures["carry_dnl_raw_lsb"] == pytest.approx(RAW_DNL, abs=2e-3)
+    assert figures["carry_dnl_lsb"] == pytest.approx(TRIMMED_DNL, abs=2e-3)
+
+
+def test_top_figures_need_cal_done():
+    with pytest.raises(MeasurementError):
+        measure.top_figures(search_table(RAMP + [255], done=False), VDD)
 
 
 def test_top_figures_need_the_trimmed_ramp():
     levels = levels_from_weights(binary())
-    ramp = [0, 255, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
-    table = clocked_table([(code, True, False) for code in ramp] + [(0, True, False)],
+    table = clocked_table([(code, True, False) for code in RAMP] + [(0, True, False)],
                           lambda code, reset: levels[code], registered=True)
     with pytest.raises(MeasurementError):
         measure.top_figures(table, VDD)
 
 
-def test_step_figures_known_answer():
+STEP_TAU = 30e-9
+STEP_CODES = (0, 255, 127, 128, 0, 255)
+
+
+def step_table(codes=STEP_CODES):
     levels = levels_from_weights(binary())
-    tau = 30e-9
-    schedule = [(0, False, False)] * 2 + [(code, False, False) for code in (0, 255, 127, 128, 0, 255)]
-    table = clocked_table(schedule + [(255, False, False)], lambda code, reset: levels[code],
-                          registered=False, settle_tau=tau)
+    schedule = [(0, False, False)] * 2 + [(code, False, False) for code in codes]
+    return clocked_table(schedule + [(codes[-1], False, False)], lambda code, reset: levels[code],
+                         registered=False, settle_tau=STEP_TAU)
+
+
+def check_step_figures(figures):
+    assert figures["settle_ns"] == pytest.approx(1e9 * STEP_TAU * math.log(2), rel=0.05)
+    assert figures["settle_fine_ns"] == pytest.approx(1e9 * STEP_TAU * math.log(10), rel=0.02)
+    assert figures["settle_full_ns"] == pytest.approx(1e9 * STEP_TAU * math.log(2 * 255), rel=0.02)
+    assert figures["glitch_pvs"] == pytest.approx(1e12 * UNIT * STEP_TAU, rel=0.02)
+
+
+def test_step_figures_known_answer():
+    check_step_figures(measure.step_figures(step_table(), VDD))
+
+
+def test_step_figures_ignore_an_off_first_cycle():
+    # The first code 0 cycle reads 20 mV high, as while the bias still settles.
+    table = step_table()
+    time = table["time"]
+    table["row"] = table["row"] + np.where((time >= 1e-6) & (time < 2e-6), 20e-3, 0.0)
+    check_step_figures(measure.step_figures(table, VDD))
+
+
+@pytest.mark.parametrize("slow_edge", [4e-6, 8e-6])
+def test_step_figures_take_the_slower_full_scale_step(slow_edge):
+    table = step_table()
+    time = table["time"]
+    levels = levels_from_weights(binary())
+    after = (time >= slow_edge) & (time < slow_edge + PERIOD)
+    table["row"][after] = levels[255] - 0.35 * np.exp(-(time[after] - slow_edge) / (2 * STEP_TAU))
     figures = measure.step_figures(table, VDD)
-    tolerance = 0.5 * UNIT
-    assert figures["settle_ns"] == pytest.approx(1e9 * tau * math.log(UNIT / tolerance), rel=0.05)
-    assert figures["settle_full_ns"] == pytest.approx(
-        1e9 * tau * math.log(255 * UNIT / tolerance), rel=0.02)
-    assert figures["glitch_pvs"] == pytest.approx(1e12 * UNIT * tau, rel=0.02)
+    assert figures["settle_full_ns"] == pytest.approx(1e9 * 2 * STEP_TAU * math.log(2 * 255),
+                                                      rel=0.02)
+
+
+def test_step_figures_need_the_full_scale_step():
+    with pytest.raises(MeasurementError):
+        measure.step_figures(step_table((0, 128, 255, 127, 128, 0)), VDD)
+
+
+@pytest.mark.parametrize("end", [5.5e-6, 9.5e-6, 9.85e-6])
+def test_step_figures_raise_when_cut(end):
+    with pytest.raises(MeasurementError):
+        measure.step_figures(cut(step_table(), end), VDD)
+
+
+def test_clock_period_needs_three_edges():
+    time = np.arange(0, 2.2e-6, 2e-9)
+    clock = np.where((time % PERIOD) >= 0.5 * PERIOD, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.clock_period({"time": time, "clk": clock}, VDD / 2)
 
 
 def write(path, text):
@@ -178,7 +314,7 @@ def test_read_table_reads_named_columns(tmp_path):
 
 @pytest.mark.parametrize("text", ["", "time row\n", "time row\n0 0.5\n1e-9\n",
                                   "time row\n0 0.5\n1e-9 nan\n", "time row\n0 0.5\n1e-9 x\n",
-                                  "time row\n1e-9 0.5\n0 0.6\n"])
+                                  "time row\n1e-9 0.5\n0 0.6\n", "time row\n0 0.5\n0 0.6\n"])
 def test_read_table_rejects_garbled_input(tmp_path, text):
     with pytest.raises(MeasurementError):
         measure.read_table(write(tmp_path / "t.txt", text))

@@ -131,10 +131,31 @@ def applied_codes(table, threshold, registered):
     return result
 
 
+READ_START = 0.7
+READ_END = 0.98
+
+
 def settled_level(table, apply_edge, period):
     time = column(table, "time")
     row = column(table, "row")
-    return mean_between(time, row, apply_edge + 0.7 * period, apply_edge + 0.98 * period)
+    return mean_between(time, row, apply_edge + READ_START * period, apply_edge + READ_END * period)
+
+
+def check_window(time, apply_edge, period):
+    if apply_edge + READ_END * period > time[-1]:
+        raise MeasurementError(f"the table ends at {time[-1]:.6g} s, inside the reading window "
+                               f"of the code applied at {apply_edge:.6g} s")
+
+
+def steady_state(time, signal, start, end, threshold):
+    inside = (time > start) & (time < end)
+    values = np.concatenate(([sample(time, signal, start)], signal[inside],
+                             [sample(time, signal, end)]))
+    if np.all(values > threshold):
+        return True
+    if np.all(values < threshold):
+        return False
+    return None
 
 
 def clock_period(table, threshold):
@@ -151,11 +172,14 @@ def top_figures(table, vdd):
     time = column(table, "time")
     raw, trimmed = {}, {}
     for registered, applied, code in applied_codes(table, threshold, registered=True):
-        if applied + period > time[-1]:
-            break
-        reset = sample(time, column(table, "rst_n"), registered) < threshold
-        done = sample(time, column(table, "cal_done"), registered) > threshold
-        if reset:
+        check_window(time, applied, period)
+        # A window in which reset or cal_done changes belongs to neither ramp, so it is skipped.
+        end = applied + READ_END * period
+        released = steady_state(time, column(table, "rst_n"), registered, end, threshold)
+        done = steady_state(time, column(table, "cal_done"), registered, end, threshold)
+        if released is None or done is None:
+            continue
+        if not released:
             raw[code] = settled_level(table, applied, period)
         elif done:
             trimmed[code] = settled_level(table, applied, period)
@@ -178,24 +202,30 @@ def step_figures(table, vdd):
     period = clock_period(table, threshold)
     time = column(table, "time")
     row = column(table, "row")
-    applied = [(edge, code) for _, edge, code in applied_codes(table, threshold, registered=False)
-               if edge + period <= time[-1]]
+    applied = [(edge, code) for _, edge, code in applied_codes(table, threshold, registered=False)]
+    for edge, _ in applied:
+        check_window(time, edge, period)
+    # The first cycles see the bias still settling, so each level is read in the last cycle
+    # that holds its code.
     levels = {}
     for edge, code in applied:
-        levels.setdefault(code, settled_level(table, edge, period))
+        levels[code] = settled_level(table, edge, period)
     if 0 not in levels or FULL_SCALE not in levels:
         raise MeasurementError("the step deck shows no code 0 or 255")
-    tolerance = 0.5 * lsb(levels[0], levels[FULL_SCALE])
+    step = lsb(levels[0], levels[FULL_SCALE])
     figures = {}
     for (edge, code), (_, before) in zip(applied[1:], applied[:-1]):
         final = settled_level(table, edge, period)
         if before == 127 and code == 128:
-            figures["settle_ns"] = 1e9 * settling_time(time, row, edge, edge + period, final, tolerance)
+            figures["settle_ns"] = 1e9 * settling_time(time, row, edge, edge + period, final,
+                                                       0.5 * step)
+            figures["settle_fine_ns"] = 1e9 * settling_time(time, row, edge, edge + period, final,
+                                                            0.1 * step)
             figures["glitch_pvs"] = 1e12 * glitch_impulse(time, row, edge, period, final)
         if before == 0 and code == FULL_SCALE:
-            figures["settle_full_ns"] = 1e9 * settling_time(time, row, edge, edge + period, final,
-                                                            tolerance)
-    for name in ("settle_ns", "glitch_pvs", "settle_full_ns"):
+            settle = 1e9 * settling_time(time, row, edge, edge + period, final, 0.5 * step)
+            figures["settle_full_ns"] = max(settle, figures.get("settle_full_ns", settle))
+    for name in ("settle_ns", "settle_fine_ns", "glitch_pvs", "settle_full_ns"):
         if name not in figures:
             raise MeasurementError(f"the step deck shows no step for {name}")
     return figures
