@@ -150,3 +150,18 @@ The first DRC run of the drawn array failed on all 44 gate pins of the switch ro
 pads of 0.068 um2 and Metal2 pads of 0.09 um2 were under the minimum areas of 0.09 and 0.144 um2,
 and the 260 nm Metal1 pad gave Via1 no 50 nm end enclosure. The pads are now 0.26 by 0.40 um on
 Metal1 and 0.30 by 0.50 um on Metal2, and DRC is clean.
+
+## Noise estimate read from the wrong listing
+
+The first noise bench gave 117 uV from Rf and 2.9 mV from the row resistor, and 0.51 LSB at
+3 sigma for a decision. ngspice fills the integrated total of an OSDI device, such as the kit's
+rppd, with that device's input-referred noise instead of its share at the output, and the post
+script read those totals. In a deck of 1 kOhm on 2 pF the same entry reads 370 V, while the
+resistor's sources add up to 45.4 uV, the kT/C of 2 pF. The bench also held the comparator unbiased
+with its auto-zero switches open, cancelled every source between the two phases, although the units
+that are on differ between them, and assumed one 4 pF kT/C and a 1 MHz pole. The post now adds up
+each device's own sources from the spectra and checks that they sum to the output spectrum. The
+bench runs two .noise analyses with the comparator biased, one on the stored input in phase A and
+one on the latch input in phase B, with both phases' transfers measured by AC. The corrected
+estimate is 0.59 LSB at tt (noise bench, schematic with the extracted array), and the row stays
+unmet.
