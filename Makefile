@@ -5,7 +5,7 @@ CONFIGS := signoff/lc_array.toml $(CONFIG)
 GENERATED := cells/lc_array.sp benches/top_stimulus.inc benches/step_stimulus.inc \
 	benches/driver_stimulus.inc benches/comp_stimulus.inc
 
-.PHONY: all build array stimulus cosim layout plot generated test signoff channel check clean
+.PHONY: all build array stimulus cosim layout plot generated test signoff channel crossings check clean
 
 all: build
 
@@ -46,6 +46,10 @@ signoff: build
 # whole channel at typical: power-up, calibration, carry ramps, results
 channel: build
 	signoff sim $(CONFIG) top --corner tt --samples 0
+
+# corner crossings outside CI, written to doc/crossings.md
+crossings: build
+	$(PYTHON) benches/crossings.py
 
 check: build generated test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
