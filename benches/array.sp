@@ -1,4 +1,4 @@
-array weights, each cell on alone with the trims at mid code
+array weights, each cell on alone with the trims at mid code, then each fractional source
 
 .include cells/lc_bias.sp
 
@@ -20,7 +20,7 @@ xsum_r sum_source sum 0 rppd w=1u l=1u b=0
 vdump_source dump_source 0 0.5
 xdump_r dump_source dump 0 rppd w=1u l=1u b=0
 
-* switch gates, all cells off; trims at mid code 8, the 1.6 LSB source on
+* switch gates, all cells off
 vhi hi 0 {vdd}
 vq0 q0 0 0
 vqb0 qb0 0 {vdd}
@@ -38,9 +38,38 @@ vq6 q6 0 0
 vqb6 qb6 0 {vdd}
 vq7 q7 0 0
 vqb7 qb7 0 {vdd}
+* trim gates at mid code 8, the 1.6 LSB source on
+vt50 t50 0 0
+vtb50 tb50 0 {vdd}
+vt51 t51 0 0
+vtb51 tb51 0 {vdd}
+vt52 t52 0 0
+vtb52 tb52 0 {vdd}
+vt53 t53 0 {vdd}
+vtb53 tb53 0 0
+vt60 t60 0 0
+vtb60 tb60 0 {vdd}
+vt61 t61 0 0
+vtb61 tb61 0 {vdd}
+vt62 t62 0 0
+vtb62 tb62 0 {vdd}
+vt63 t63 0 {vdd}
+vtb63 tb63 0 0
+vt70 t70 0 0
+vtb70 tb70 0 {vdd}
+vt71 t71 0 0
+vtb71 tb71 0 {vdd}
+vt72 t72 0 0
+vtb72 tb72 0 {vdd}
+vt73 t73 0 {vdd}
+vtb73 tb73 0 0
+vqrnd qrnd 0 0
+vqbrnd qbrnd 0 {vdd}
 xarray 0 vbn vcas sum dump
-+ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 0 hi 0 hi
-+ 0 hi 0 hi 0 hi hi 0 0 hi 0 hi 0 hi hi 0 0 hi 0 hi 0 hi hi 0
++ q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 q7 qb7 0 hi qrnd qbrnd
++ t50 tb50 t51 tb51 t52 tb52 t53 tb53
++ t60 tb60 t61 tb61 t62 tb62 t63 tb63
++ t70 tb70 t71 tb71 t72 tb72 t73 tb73
 + lc_array
 
 .control
@@ -76,5 +105,59 @@ echo "error5_lsb = $&error5"
 echo "error6_lsb = $&error6"
 echo "error7_lsb = $&error7"
 echo "weight_error_lsb = $&worst"
+
+* fractional sources in units, each trim switched on alone over its cell at trim code 0
+set unit = "$&unit"
+set worst_step = 0
+set gap = -1
+set span_low = -10
+set span_high = 10
+foreach k 5 6 7
+  alter vq$k dc = $supply
+  alter vqb$k dc = 0
+  alter vt{$k}3 dc = 0
+  alter vtb{$k}3 dc = $supply
+  op
+  let current = -i(vsum_source) - $leakage
+  set base = "$&current"
+  foreach j 0 1 2 3
+    alter vt$k$j dc = $supply
+    alter vtb$k$j dc = 0
+    op
+    let step = (-i(vsum_source) - $leakage - $base) / $unit
+    set step$j = "$&step"
+    alter vt$k$j dc = 0
+    alter vtb$k$j dc = $supply
+  end
+  alter vt{$k}3 dc = $supply
+  alter vtb{$k}3 dc = 0
+  alter vq$k dc = 0
+  alter vqb$k dc = $supply
+  let short = $base / $unit - 2 ^ $k
+  let half = short + 2
+  let error = 100 * max(abs($step0 / 0.2 - 1), max(abs($step1 / 0.4 - 1), max(abs($step2 / 0.8 - 1), abs($step3 / 1.6 - 1))))
+  let worst = max($worst_step, error)
+  set worst_step = "$&worst"
+  let widest = max($gap, max($step0, max($step1 - $step0, max($step2 - $step1 - $step0, $step3 - $step2 - $step1 - $step0))))
+  set gap = "$&widest"
+  let low = max($span_low, short)
+  set span_low = "$&low"
+  let high = min($span_high, short + $step0 + $step1 + $step2 + $step3)
+  set span_high = "$&high"
+  echo "half{$k}_lsb = $&half"
+  echo "trim{$k}_0_lsb = $step0"
+  echo "trim{$k}_1_lsb = $step1"
+  echo "trim{$k}_2_lsb = $step2"
+  echo "trim{$k}_3_lsb = $step3"
+end
+alter vqrnd dc = $supply
+alter vqbrnd dc = 0
+op
+let round = (-i(vsum_source) - $leakage) / $unit
+echo "round_lsb = $&round"
+echo "trim_step_error_pct = $worst_step"
+echo "trim_gap_lsb = $gap"
+echo "trim_span_low_lsb = $span_low"
+echo "trim_span_high_lsb = $span_high"
 .endc
 .end

@@ -165,3 +165,23 @@ bench runs two .noise analyses with the comparator biased, one on the stored inp
 one on the latch input in phase B, with both phases' transfers measured by AC. The corrected
 estimate is 0.59 LSB at tt (noise bench, schematic with the extracted array), and the row stays
 unmet.
+
+## CI over its time budget
+
+The clean-clone run took 236 CPU-minutes, most of it in 21 top runs, and the extracted array, the
+PWL breakpoints and the new benches add to it. `signoff sim` of the top deck at tt took 668 CPU
+seconds. Device evaluation sets the cost, 86 percent of the analysis time in the first 28 us of the
+deck at tt, where ngspice took 5,184 time points, rejected 1,063 of them and ran 19,294 Newton
+iterations. Against that run, raising itl4 to 40 changed nothing, so the rejections come from the
+truncation error, and the XSPICE truncation tolerance at 14 saved 3 percent of the iterations and
+tmax 40 ns 7 percent. Three attempts on the whole deck are recorded. A tmax of 100 ns moved the raw
+levels by 0.07 LSB, since a reading window then holds too few points. Gear integration saved 23
+percent but stopped a run at 69.0006 us. The default reltol of 1e-3 saved 39 percent of the
+iterations and moved no carry by more than 0.005 LSB, but tt mismatch samples 1 and 5 stopped at
+71.0006 and 12.0006 us, inside clock edges, and the same two decks finished at 1e-4. The fractional
+sources were also rebuilt as stacks of 0.6 to 1 um wide devices, 93 devices in place of 135, which
+the drawn array took with DRC and LVS clean. That saves 2.5 percent of the top deck's devices, but
+the narrow trims drift 9 percent against the unit at ss and open a 0.217 LSB gap between trim
+codes, against 2.7 percent and 0.199 LSB with unit-wide stacks (array bench, extracted), so the
+array keeps its stacks. The top deck stays at the configuration's options, and CI's cost stays over
+its budget, as signoff/pending records.
