@@ -11,9 +11,9 @@ xrc IREF vcas rs1 VSS sg13_lv_nmos w=3.2u l=0.5u ng=1  ; current density of the 
 * The amplifier drives the line and holds IREF at vcas instead. The replica node integrates too,
 * so rdamp, across the amplifier's inputs, holds that node's gain near 7 and leaves the line's
 * pole dominant. No DC current leaves the replica node.
-xpt tail pgate VDDA VDDA sg13_lv_pmos w=8u l=4u ng=1  ; 2 uA tail for the loop bandwidth at ff and 70 C, four of the diode's 0.5 uA
-xpp ota_d IREF tail tail sg13_lv_pmos w=8u l=2u ng=1  ; wide input pair in weak inversion for gm and offset
-xpn vbn vcas tail tail sg13_lv_pmos w=8u l=2u ng=1
+xpt tail pgate VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4  ; 2 uA tail for the loop bandwidth at ff and 70 C, four of the diode's 0.5 uA
+xpp ota_d IREF tail tail sg13_lv_pmos w=32u l=2u ng=4  ; wide input pair in weak inversion for gm, offset and tail headroom
+xpn vbn vcas tail tail sg13_lv_pmos w=32u l=2u ng=4
 xnd ota_d ota_d VSS VSS sg13_lv_nmos w=2u l=4u ng=1  ; long mirror for low systematic offset
 xno vbn ota_d VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xrdamp IREF vcas VSS rppd w=0.5u l=77u b=9  ; about 400 kOhm, replica gm times rdamp near 7
@@ -32,10 +32,10 @@ xsp1 sp1 vbn sp2 VSS sg13_lv_nmos w=3.65u l=3u ng=1  ; half of a 1 uA output sin
 xsp2 sp2 vbn sp3 VSS sg13_lv_nmos w=3.65u l=3u ng=1
 xsp3 sp3 vbn VSS VSS sg13_lv_nmos w=3.65u l=3u ng=1
 xspc pgate vcas sp1 VSS sg13_lv_nmos w=2u l=1u ng=1
-xpd pgate pgate VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1  ; diode of the pmos line
+xpd pgate pgate VDDA VDDA sg13_lv_pmos w=8u l=4u ng=1  ; diode of the pmos line, weak inversion for the tail's headroom
 
 * cascode gate
-xpv vcas pgate VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1  ; 0.5 uA
+xpv vcas pgate VDDA VDDA sg13_lv_pmos w=8u l=4u ng=1  ; 0.5 uA
 xcd vcas vcas cm VSS sg13_lv_nmos w=1u l=1u ng=1  ; self-cascode, vcas one threshold plus 0.15 V
 xcm cm vcas VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1
 

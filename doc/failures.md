@@ -185,3 +185,19 @@ the narrow trims drift 9 percent against the unit at ss and open a 0.217 LSB gap
 codes, against 2.7 percent and 0.199 LSB with unit-wide stacks (array bench, extracted), so the
 array keeps its stacks. The top deck stays at the configuration's options, and CI's cost stays over
 its budget, as signoff/pending records.
+
+## OTA and bias regulator tails out of saturation at 1.08 V
+
+The operating-point bench at 1.08 V showed the OTA's 2 uA tail 10 mV below its saturation voltage
+at ss and 0 C, and the bias regulator's tail 2 mV above it. With the input at 0.5 V the pmos pair's
+source sits near 0.93 V, and the tail lost another 35 mV across the degeneration resistors, which
+carried the pair's current. A pair and tail four times wider left the pair only 27 mV above its
+stacked diode loads, and 2 um cascodes in the loads as well cost the loops 12 to 16 degrees at tt
+through the larger gates in the signal path. The OTA now has one 1 uA tail a side with the
+degeneration between the sources, so no DC current crosses it, a pair twice as wide and 2 um
+cascode diodes, which leaves 75 mV at ss. The regulator's pair and tail are four times wider, which
+leaves 81 mV. A first split-tail version and the tia_loop bench with the former cells each stopped
+once in an operating point at ss, and with the cells as now every operating point converged at every
+corner run (`signoff sim` of operating_point, tia_loop, bias_loop, startup and step, schematic with
+the extracted array). The wider regulator pair raised the noise estimate at tt from 0.59 to 0.64 LSB,
+since its faster loop puts more of its pair's noise on vbn within the comparator's band.
