@@ -14,6 +14,9 @@ TOP_CODES = ([(t, 0) for t in range(0, 10)]
              + [(85 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
 TOP_RELEASE_US = 27.2
 TOP_STOP_US = 103
+# breakpoints through the first 4 ns of every clock edge and of the release
+TOP_COMB_SPACING_NS = 0.25
+TOP_COMB_CORNERS = 17
 
 # step: codes change just after the rising edge and reach the switches on the next falling edge
 STEP_CODES = [(0, 0)] + [(10.6 + i, code) for i, code in enumerate([0, 255, 127, 128, 0, 255])]
@@ -84,6 +87,19 @@ def comb_source(name, node, start, period, count):
     return f"{name} {node} 0 pwl({wrap(points)})"
 
 
+# The clock buffer and the switch drivers' latches flip within a clock edge. ngspice's first step
+# after the edge's breakpoint is a tenth of the ramp and doubles from there, so a step of 0.4 ns
+# or more can span the flip, and the run stops as at a strobe. A corner every 0.25 ns keeps
+# every step there short.
+def edge_comb(name, node, edges_us):
+    points = [(0.0, "0")]
+    for edge in edges_us:
+        for corner in range(TOP_COMB_CORNERS):
+            time = edge * 1e-6 + corner * TOP_COMB_SPACING_NS * 1e-9
+            points.append((time, "1m" if corner % 2 else "0"))
+    return f"{name} {node} 0 pwl({wrap([(f'{time:.12g}', value) for time, value in points])})"
+
+
 def clock_source(name, node, edge_ns, stop_us):
     points = [(0.0, "0")]
     for cycle in range(int(stop_us)):
@@ -108,6 +124,10 @@ def main(folder):
     top += bit_sources(TOP_CODES, "d")
     top.append(f"vrst_n rst_n_source 0 pwl(0 0 {TOP_RELEASE_US}u 0 "
                f"{TOP_RELEASE_US * 1e-6 + EDGE_NS * 1e-9:.9g} {{vdd}})")
+    edges = sorted([cycle + 0.5 for cycle in range(TOP_STOP_US)]
+                   + [cycle + 1.0 for cycle in range(TOP_STOP_US)] + [TOP_RELEASE_US])
+    top.append(edge_comb("vcomb", "comb", [edge for edge in edges if edge < TOP_STOP_US]))
+    top.append("rcomb comb 0 1meg")
     Path(folder, "top_stimulus.inc").write_text("\n".join(top) + "\n")
     step = [header, clock_source("vclk", "clk_source", EDGE_NS, STEP_STOP_US)]
     step += bit_sources(STEP_CODES, "d")
