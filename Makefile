@@ -3,9 +3,9 @@ CONFIG := signoff/lerpcurrent.toml
 CONFIGS := signoff/lc_array.toml $(CONFIG)
 
 GENERATED := cells/lc_array.sp benches/top_stimulus.inc benches/step_stimulus.inc \
-	benches/driver_stimulus.inc benches/comp_stimulus.inc
+	benches/driver_stimulus.inc benches/comp_stimulus.inc benches/drift.sp
 
-.PHONY: all build array stimulus cosim layout plot generated test signoff channel crossings check clean
+.PHONY: all build array stimulus cosim layout plot generated test signoff channel crossings mismatch check clean
 
 all: build
 
@@ -16,6 +16,7 @@ array:
 
 stimulus:
 	$(PYTHON) benches/gen_stimulus.py benches
+	$(PYTHON) benches/gen_drift.py benches
 
 layout: array
 	$(PYTHON) layout/lc_array.py
@@ -50,6 +51,10 @@ channel: build
 # corner crossings outside CI, written to doc/crossings.md
 crossings: build
 	$(PYTHON) benches/crossings.py
+
+# major-carry DNL and trim codes over 100 mismatch samples a corner, written to doc/mismatch.md
+mismatch: build
+	PYTHONPATH=python $(PYTHON) -m lerpcurrent.mismatch --samples 100 -j 6
 
 check: build generated test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -201,3 +201,17 @@ once in an operating point at ss, and with the cells as now every operating poin
 corner run (`signoff sim` of operating_point, tia_loop, bias_loop, startup and step, schematic with
 the extracted array). The wider regulator pair raised the noise estimate at tt from 0.59 to 0.64 LSB,
 since its faster loop puts more of its pair's noise on vbn within the comparator's band.
+
+## Trim search at DC stalled in gmin stepping
+
+The first drift bench searched the trims by switching whole configurations of the analog core with
+the TIA, the DUMP follower and the comparator, and an array-bench version ran one operating point
+per configuration after `alter`. With the kit's PSP models each fresh operating point fell back to
+gmin or source stepping, 11 to 50 s a point at tt, and a switch pair flipped within one point of a
+DC sweep did the same, so a sample took over 10 CPU-minutes. The bench now holds SUM and DUMP at
+0.5 V, drives every gate from a B source that is a function of a selector, and walks all
+configurations in one nested DC sweep over the selector and temperature (70, 35 and 0 C), with
+pairs switched make-before-break over 3 points and trim gates over 8. ngspice then solves one
+operating point from scratch and the rest by continuation, 27 to 55 CPU-seconds a sample. The
+search adds the sources' currents, which the drift_superposition row holds to the direct sum
+within 0.002 LSB.
