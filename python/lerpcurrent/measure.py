@@ -231,22 +231,33 @@ def step_figures(table, vdd):
     return figures
 
 
+def print_figures(label, compute, errors=(OSError, ValueError, MeasurementError)):
+    """Prints a post-processor's figures, or its error and a failing exit code."""
+    try:
+        figures = compute()
+    except KeyError as error:
+        print(f"{label}: {error} is not set", file=sys.stderr)
+        return 1
+    except errors as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("top", "step"):
         print("usage: python3 -m lerpcurrent.measure top|step", file=sys.stderr)
         return 2
     bench = argv[1]
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
+
+    def figures():
         vdd = float(os.environ["SIGNOFF_VDD"])
-        table = read_table(os.path.join(folder, f"{bench}.txt"))
-        figures = top_figures(table, vdd) if bench == "top" else step_figures(table, vdd)
-    except (KeyError, OSError, ValueError, MeasurementError) as error:
-        print(f"measure {bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.txt"))
+        return top_figures(table, vdd) if bench == "top" else step_figures(table, vdd)
+
+    return print_figures(f"measure {bench}", figures)
 
 
 if __name__ == "__main__":

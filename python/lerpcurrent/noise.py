@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from lerpcurrent.measure import print_figures
+
 BOLTZMANN = 1.380649e-23
 DECISION_PERIOD = 1e-6
 PHASE_B_SETTLING = 0.5e-6
@@ -302,17 +304,8 @@ def load(folder):
 
 
 def main():
-    try:
-        figures = load(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"noise: {error} is not set", file=sys.stderr)
-        return 1
-    except (OSError, NoiseError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("noise", lambda: load(os.environ["SIGNOFF_DIR"]),
+                         errors=(OSError, NoiseError))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import math
 import os
 import sys
 
-from lerpcurrent.measure import CARRIES, FULL_SCALE, MeasurementError, carry_dnl
+from lerpcurrent.measure import CARRIES, FULL_SCALE, MeasurementError, carry_dnl, print_figures
 
 TRIMMED_CELLS = (5, 6, 7)
 TRIM_BITS = 4
@@ -149,18 +149,9 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m lerpcurrent.trim", file=sys.stderr)
         return 2
-    try:
-        currents = read_table(os.path.join(os.environ["SIGNOFF_DIR"], TABLE))
-        figures = drift_figures(currents)
-    except KeyError as error:
-        print(f"drift: {error} is not set", file=sys.stderr)
-        return 1
-    except (OSError, MeasurementError) as error:
-        print(f"drift: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(
+        "drift", lambda: drift_figures(read_table(os.path.join(os.environ["SIGNOFF_DIR"], TABLE))),
+        errors=(OSError, MeasurementError))
 
 
 if __name__ == "__main__":
