@@ -112,6 +112,16 @@ written by benches/gen_stimulus.py, which posts each corner as its own breakpoin
 41.5 and 58.5 us, finished, and the nominal run's figures were those of the earlier runs (major-carry
 DNL after calibration 0.107 LSB, supply current 32.3 uA).
 
+With the split OTA tails and the wider bias regulator, `signoff sim` of the top deck with six
+mismatch samples a corner lost ss sample 2 at 99.0006 us, 0.6 ns into a falling clock edge, and
+the default reltol of 1e-3 (tried for CI's cost) had lost tt samples 1 and 5 at 71.0006 and
+12.0006 us in the same way. After the breakpoint at the start of a ramp, ngspice's first step is a
+tenth of the ramp and doubles, so a step of 0.4 ns or more spans the drivers' latch flip. The top
+deck now posts a breakpoint every 0.25 ns through the first 4 ns of every clock edge and of the
+reset release, from the same generator. The same three corners then finished every mismatch
+sample that had been run when CI was started, ss sample 2 among them, with its trimmed DNL at
+0.089 LSB.
+
 ## Comparator bench stopped in a latch decision
 
 The comparator bench's fourth mismatch sample at tt still stopped at 19.0017 us with PWL sources.
