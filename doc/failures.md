@@ -118,9 +118,8 @@ the default reltol of 1e-3 (tried for CI's cost) had lost tt samples 1 and 5 at 
 12.0006 us in the same way. After the breakpoint at the start of a ramp, ngspice's first step is a
 tenth of the ramp and doubles, so a step of 0.4 ns or more spans the drivers' latch flip. The top
 deck now posts a breakpoint every 0.25 ns through the first 4 ns of every clock edge and of the
-reset release, from the same generator. The same three corners then finished every mismatch
-sample that had been run when CI was started, ss sample 2 among them, with its trimmed DNL at
-0.089 LSB.
+reset release, from the same generator. All 18 mismatch samples of the three corners then
+finished, ss sample 2 among them with its trimmed DNL at 0.089 LSB.
 
 ## Comparator bench stopped in a latch decision
 
