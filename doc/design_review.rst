@@ -36,8 +36,8 @@ signoff/lc_array.toml and the locked limits.
      - serious
      - A 0.1 LSB rounding source is on in phase B, and units have 27 um2 of gate for about
        1.4 percent current sigma.
-     - dnl_cal samples; the spread of trim codes waits for the model bench (listed in
-       signoff/pending)
+     - dnl_cal samples. make mismatch gives cell 7's trim code a sigma of 2.26 to 2.31 codes,
+       so 3 sigma leaves codes 1 to 14 (unmet, listed in signoff/pending)
    * - An NMOS output stage with 2.4 uA left for gm puts the TIA's second pole near 5.6 MHz, so
        the lag alone breaks the glitch row and a 0 to 255 step slews below 1 V/us.
      - serious

@@ -194,6 +194,8 @@ the narrow trims drift 9 percent against the unit at ss and open a 0.217 LSB gap
 codes, against 2.7 percent and 0.199 LSB with unit-wide stacks (array bench, extracted), so the
 array keeps its stacks. The top deck stays at the configuration's options, and CI's cost stays over
 its budget, as signoff/pending records.
+At commit 6302210, with the breakpoints through every clock edge, `signoff sim` of the top deck at
+tt without mismatch took 866 CPU seconds.
 
 ## OTA and bias regulator tails out of saturation at 1.08 V
 
@@ -224,3 +226,17 @@ pairs switched make-before-break over 3 points and trim gates over 8. ngspice th
 operating point from scratch and the rest by continuation, 27 to 55 CPU-seconds a sample. The
 search adds the sources' currents, which the drift_superposition row holds to the direct sum
 within 0.002 LSB.
+
+## Trim codes of cell 7 spread past codes 1 to 14
+
+`make mismatch` (100 samples a corner, extracted array) gave cell 7's trim code a sigma of 2.26
+codes at tt, 2.31 at ss and 2.26 at ff around means of 7.44, 6.59 and 7.89, and reached codes 0
+and 14. The plan expected units of 27 um2 to match to 1.5 percent, which puts 3 sigma of cell 7's
+needed trim near 1.1 LSB. The measured sigma is 0.45 LSB, so 3 sigma either way spans 13.6 codes,
+more than the 13 codes from 1 to 14, and no centring of cell 7's fixed part brings it inside. The
+trim's four 0.2 LSB bits are the specification's, so its range cannot grow. Units with about 1.5
+times the gate area at the same W/L, so at the same inversion level, would bring the sigma near 1.9
+codes, which fits once cell 7's fixed part is centred on the three corners' means. With the models'
+10 um limit on L, that takes a fourth device in every unit's stack, 250 more devices in the top
+deck, whose 1105 array devices of 1486 already set CI's cost. It is not built. The trimmed carries
+meet 0.5 LSB in all 300 samples, worst 0.279 LSB.
