@@ -25,7 +25,7 @@ signoff/lc_array.toml and the locked limits.
        all three trims.
      - serious
      - Two auto-zeroed preamplifier stages with output offset storage, gain of 200 or more.
-     - comp bench, row comp_offset (6 mismatch samples)
+     - comp bench, row comp_offset (6 mismatch samples at each corner)
    * - Strobing the latch on the edge that opens the auto-zero switch freezes its kickback on the
        sampling capacitor, up to 0.7 LSB in every decision.
      - serious

@@ -23,33 +23,52 @@ crossover connects its cell to DUMP and SUM but never ROW to SUM.
 
 ## Results
 
-Figures are from one run of `make check`, which runs `signoff run signoff/lerpcurrent.toml` as CI
-does, on the schematic (transistors with estimated wire loads, the trim logic in Icarus through
-d_cosim). No layout is drawn yet, so no figure comes from an extracted layout. Mismatch rows give
-the worst of six fixed-seed samples at each corner named.
+Figures are from the clean-clone run of `.ci/run` at commit b0afcdc, whose `make check` runs
+`signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. The array is simulated as
+extracted from its drawn layout, the other blocks as schematic transistors with estimated wire
+loads, and the trim logic in Icarus through d_cosim. Mismatch rows give the worst of six fixed-seed
+samples at each corner named. The comparator's offset and the drift at ss and ff come from
+`signoff sim` of their benches with this README's configuration, which holds both rows at every
+corner. The last column says whether the row's bench holds the extracted array.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| dnl_cal, major-carry DNL after calibration | at most 0.5 LSB | 0.213 LSB, 15 of 18 runs finished | ss, mismatch |
-| dnl_raw, major-carry DNL before trim | reported | 0.487 LSB, 15 of 18 runs finished | ss, mismatch |
-| function_cal, DNL after calibration without mismatch | at most 0.5 LSB | 0.110 LSB | ff |
-| cal_time | at most 64 cycles | 47 cycles | tt, ss, ff |
-| function_fs, ROW at full scale | 0.84 to 0.86 V | 0.851 V | tt |
-| idd_fs, supply current at full scale | at most 45 uA | 32.3 uA | tt |
-| settle, 127 to 128 step | at most 800 ns | 44.8 ns | ss, 1.08 V, 0 C |
-| settle_full, 0 to 255 step | at most 800 ns | 347 ns | ss, 1.08 V, 0 C |
-| glitch, net impulse at 127 to 128 | at most 200 pV s | 101 pV s | ss |
-| tia_pm, TIA loop phase margin | at least 55 deg | 69.5 deg | ff |
-| dump_pm, DUMP follower phase margin | at least 55 deg | 71.4 deg | ff |
-| preamp_pm, comparator auto-zero loop | at least 55 deg | 86.0 deg | ss |
-| driver_cascode, lowest switch source node | at least 0.3 V | 0.450 V | ss, 1.08 V, 0 C |
-| comp_offset, residual comparator offset | at most 0.07 mV | 0.0127 mV, 5 of 6 runs finished | tt, mismatch |
-| startup_vbn, bias settling after the ramp | at most 8 us | 6.61 us | ff |
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| dnl_cal, major-carry DNL after calibration | at most 0.5 LSB | 0.184 LSB | ss sample 1 of 18 runs | extracted array |
+| dnl_raw, major-carry DNL before trim | reported | 0.601 LSB | tt sample 1 of 18 runs | extracted array |
+| function_cal, DNL after calibration without mismatch | at most 0.5 LSB | 0.104 LSB | tt | extracted array |
+| cal_time | at most 64 cycles | 56 cycles | tt, ss, ff | extracted array |
+| function_fs, ROW at full scale | 0.84 to 0.86 V | 0.852 V | tt | extracted array |
+| idd_fs, supply current at full scale | at most 45 uA | 32.8 uA | tt | extracted array |
+| idd_fs_corners, the same at every corner | at most 45 uA | 33.3 uA | ff | extracted array |
+| idd_cal, supply current with the comparator active | at most 45 uA | 40.5 uA | ff | extracted array |
+| settle, 127 to 128 step to 0.5 LSB | at most 800 ns | 49.8 ns | ff, 1.08 V, 0 C | extracted array |
+| settle_fine, 127 to 128 step to 0.1 LSB | at most 250 ns | 132 ns | tt | extracted array |
+| settle_full, 0 to 255 step | at most 800 ns | 314 ns | ss, 1.08 V, 0 C | extracted array |
+| glitch, net impulse at 127 to 128 | at most 200 pV s | 74.0 pV s | ss | extracted array |
+| tia_pm, TIA loop phase margin | at least 55 deg | 65.0 deg | ff | extracted array |
+| dump_pm, DUMP follower phase margin | at least 55 deg | 63.7 deg | ff | extracted array |
+| bias_pm, bias regulator phase margin | at least 55 deg | 65.7 deg | ss | extracted array |
+| preamp_pm, comparator auto-zero loop | at least 55 deg | 86.0 deg | ss | schematic |
+| tia_dc_gain, TIA loop gain at 10 Hz | at least 68 dB | 73.5 dB | ss, 1.08 V | extracted array |
+| ota_headroom, OTA pairs and tails above saturation | at least 0.05 V | 0.075 V | ss, 1.08 V | extracted array |
+| bias_headroom, regulator pair and tail above saturation | at least 0.05 V | 0.081 V | ss, 1.08 V | extracted array |
+| driver_cascode, lowest switch source node | at least 0.3 V | 0.450 V | ss | extracted array |
+| driver_crossover, cell 7's gate crossover over VDDD | at least 0.85 | 0.999 | ff | extracted array |
+| comp_offset, residual comparator offset | at most 0.07 mV | 0.0224 mV | ss sample 5 | schematic |
+| startup_vbn, bias settling after the supply ramp | at most 8 us | 5.38 us | ff | extracted array |
+| drift, carries at 70 C with trims found at 0 C | at most 0.5 LSB | 0.147 LSB | ss sample 2 | extracted array |
+| drift_superposition, source currents against their sum | at most 0.02 LSB | 0.0017 LSB | tt sample 5 | extracted array |
+| cal_noise, noise of one trim decision at 3 sigma | at most 0.17 LSB | 0.687 LSB, unmet | ff | estimate from .noise, extracted array |
+| latchup_ties, N+ farther than 20 um from a tie (LU.b) | 0 | 0 | drawn array | layout |
+| wide_metal_space, wide-metal spacing violations | 0 | 0 | drawn array | layout |
+| top_weights, weight error of cells 5 to 7 at mid trim | at most 0.35 LSB | 0.088 LSB | ff | extracted array |
+| trim_steps, trim step error | at most 5 % | 2.7 % | ss | extracted array |
+| trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.203 LSB | ff | extracted array |
 
-Three mismatch runs of the top deck and one of the comparator bench stop in ngspice with the time
-step too small at a clock edge. Their rows stay in signoff/pending with the figures of the runs
-that finished, and doc/failures.md records what was tried. The model, the agreement bench, the
-logic bench and the logic's flow are not built yet, so their rows are open.
+The array passes DRC and LVS in signoff/lc_array.toml, and both planted faults are caught. The
+noise estimate, the spread of cell 7's trim codes and CI's cost are unmet and listed in
+signoff/pending with their figures and causes. The model, the agreement bench, the logic bench,
+the logic's flow and the datasheet are not built yet, so their rows are open.
 
 ## Ports of lc_top
 
@@ -75,35 +94,54 @@ the calibration unit and the rounding source (B), and the latch decision (C). ca
 cycles after reset release, the comparator's bias switches off, and the trims hold until the next
 reset.
 
+## Layout
+
+The current-cell array is drawn by layout/lc_array.py with KLayout's Python module from the same
+records that cells/gen_array.py types out as the schematic. Units sit on a grid of 5 columns and 63
+rows, each cell point-symmetric about cell 0 at the centre, with the fractional sources in their own
+point-symmetric group, a ring of dummies, and the cascodes and switch pairs along one edge.
+signoff/lc_array.toml judges its DRC, LVS and extraction and holds the array bench's rows on the
+extracted netlist, and layout/rules.py measures the latch-up tie distance (LU.b) and the wide-metal
+spacing rules. The other blocks are not drawn yet and are simulated as schematics.
+
+![drawn array](doc/lc_array.png)
+
 ## Tools and commands
 
-The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Python 3 with NumPy and
-pytest, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command of this workplace.
-Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet, and parts
-not built yet, are listed in signoff/pending with their figures and reasons.
+The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Python 3 with NumPy,
+pytest and KLayout's Python module (the klayout package), Matplotlib for `make mismatch`, the IHP
+SG13G2 PDK under PDK_ROOT, and
+`signoff`, the sign-off command of this workplace, which runs Magic and netgen for the array's
+extraction and LVS. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not
+met yet, and parts not built yet, are listed in signoff/pending with their figures and reasons,
+and a run whose only failures are listed there ends SIGNOFF OPEN.
 
 | Command | Does |
 |---|---|
 | `make channel` | the main job: the whole channel at typical from power-up, calibration and the carry ramps, with its results printed |
-| `make check` | the tests, as CI runs them: builds the array netlist, the stimulus and the logic's simulation model, runs pytest, runs `signoff run signoff/lerpcurrent.toml` whole and prints signoff/pending |
+| `make check` | the tests, as CI runs them: builds the array netlist, the stimulus, the drift deck, the logic's simulation model and the array's GDS, checks that the generated files equal their committed copies, runs pytest, runs `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml and prints signoff/pending |
+| `make layout` | draws the array into build/gds/lc_array.gds |
+| `make plot` | renders the drawn array to doc/lc_array.png |
+| `make crossings` | runs each block's shortest bench at four crossings of process, supply, temperature and passives and writes doc/crossings.md, outside CI |
+| `make mismatch` | runs the drift bench's trim search over 100 mismatch samples a corner and writes doc/mismatch.md with its histogram, outside CI |
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`.
+CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own wall and
+CPU time.
 
-The top deck holds 1486 MOS transistors, 939 of them in the array, and simulates 94 us. One run at
-tt took 11 minutes on one core of this machine while seven other runs shared it, in the run of
-`make check`. The time step limits it. The run takes 13,100 time points with a median step of
-200 ps. Two thirds of them lie within 50 ns after a clock edge and 40 percent of all steps are
-shorter than 100 ps, taken by the clock buffer, the switch drivers and the comparator's latch as
-they switch. The decision and hold phases between edges take few points.
+The clean-clone run at commit b0afcdc took 58.9 minutes of wall time and 391 CPU-minutes on 8
+cores. Its 21 top runs took 322 of those minutes, about 15 CPU-minutes each, and one top run at tt
+takes 14.5 minutes of wall time on its own (`make channel`). This is over CI's budget of about 30
+minutes, as signoff/pending records.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the array's generator |
-| benches/ | ngspice decks, the stimulus generator and the logic's co-simulation wrapper |
+| layout/ | the array's layout script, its plot and the own rule script |
+| benches/ | ngspice decks, the stimulus and drift-deck generators, the crossings script and the logic's co-simulation wrapper |
 | rtl/ | the trim logic |
-| python/lerpcurrent/ | measurements run after the decks |
-| tests/ | pytest cases |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| python/lerpcurrent/ | measurements run after the decks, and the mismatch target |
+| tests/ | pytest cases, their inputs under tests/cases/ and the planted faults under tests/faults/ |
+| signoff/ | configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, crossings, mismatch and the layout plot |
