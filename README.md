@@ -23,13 +23,12 @@ crossover connects its cell to DUMP and SUM but never ROW to SUM.
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` at commit b0afcdc, whose `make check` runs
+Figures are from the clean-clone run of `.ci/run` at commit e4102c3, whose `make check` runs
 `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. The array is simulated as
 extracted from its drawn layout, the other blocks as schematic transistors with estimated wire
 loads, and the trim logic in Icarus through d_cosim. Mismatch rows give the worst of six fixed-seed
-samples at each corner named. The comparator's offset and the drift at ss and ff come from
-`signoff sim` of their benches with this README's configuration, which holds both rows at every
-corner. The last column says whether the row's bench holds the extracted array.
+samples at each of tt, ss and ff. The last column says whether the row's bench holds the extracted
+array.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -128,8 +127,8 @@ and a run whose only failures are listed there ends SIGNOFF OPEN.
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own wall and
 CPU time.
 
-The clean-clone run at commit b0afcdc took 58.9 minutes of wall time and 391 CPU-minutes on 8
-cores. Its 21 top runs took 322 of those minutes, about 15 CPU-minutes each, and one top run at tt
+The clean-clone run at commit e4102c3 took 63.3 minutes of wall time and 430 CPU-minutes on 8
+cores. Its 21 top runs took 331 of those minutes, about 16 CPU-minutes each, and one top run at tt
 takes 14.5 minutes of wall time on its own (`make channel`). This is over CI's budget of about 30
 minutes, as signoff/pending records.
 
