@@ -231,12 +231,16 @@ within 0.002 LSB.
 
 `make mismatch` (100 samples a corner, extracted array) gave cell 7's trim code a sigma of 2.26
 codes at tt, 2.31 at ss and 2.26 at ff around means of 7.44, 6.59 and 7.89, and reached codes 0
-and 14. The plan expected units of 27 um2 to match to 1.5 percent, which puts 3 sigma of cell 7's
-needed trim near 1.1 LSB. The measured sigma is 0.45 LSB, so 3 sigma either way spans 13.6 codes,
-more than the 13 codes from 1 to 14, and no centring of cell 7's fixed part brings it inside. The
-trim's four 0.2 LSB bits are the specification's, so its range cannot grow. Units with about 1.5
-times the gate area at the same W/L, so at the same inversion level, would bring the sigma near 1.9
-codes, which fits once cell 7's fixed part is centred on the three corners' means. With the models'
-10 um limit on L, that takes a fourth device in every unit's stack, 250 more devices in the top
-deck, whose 1105 array devices of 1486 already set CI's cost. It is not built. The trimmed carries
-meet 0.5 LSB in all 300 samples, worst 0.279 LSB.
+and 14. The plan took cell 7's needed trim as 25 unit sigmas with the units at 1.5 percent. The
+source currents of `signoff sim` of the drift bench at ss (100 samples, schematic array, commit
+60db79f) show the units at 1.59 percent, and the calibration's cascade as the larger term. Cells 5
+and 6 are trimmed first, so cell 7's target is about four times cells 0 to 4 and the calibration
+unit, and it carries four times their error and the rounded trims of cells 5 and 6. In that run
+cell 7's code had a sigma of 2.21 codes, where 1.86 codes would fit codes 1 to 14 about ss's mean.
+The trim's four 0.2 LSB bits are the specification's, so its range cannot grow.
+
+Units of 1.5 times the gate area at the same W/L, each a stack of four 1.22 by 8.25 um devices
+with the fractional sources scaled to match, were tried in a copy of the same commit with the same
+run. The unit sigma fell to 1.39 percent and cell 7's code sigma only to 2.10 codes around a mean
+of 7.03, so 3 sigma still spans 0.73 to 13.33, and the larger units are not taken. The trimmed
+carries meet 0.5 LSB in all 300 samples of `make mismatch`, worst 0.279 LSB.
