@@ -236,7 +236,8 @@ source currents of `signoff sim` of the drift bench at ss (100 samples, schemati
 60db79f) show the units at 1.59 percent, and the calibration's cascade as the larger term. Cells 5
 and 6 are trimmed first, so cell 7's target is about four times cells 0 to 4 and the calibration
 unit, and it carries four times their error and the rounded trims of cells 5 and 6. In that run
-cell 7's code had a sigma of 2.21 codes, where 1.86 codes would fit codes 1 to 14 about ss's mean.
+cell 7's code had a sigma of 2.21 codes around a mean of 6.96, where 1.86 codes would fit codes 1
+to 14 about the mean of 6.59 that `make mismatch` gives at ss.
 The trim's four 0.2 LSB bits are the specification's, so its range cannot grow.
 
 Units of 1.5 times the gate area at the same W/L, each a stack of four 1.22 by 8.25 um devices
