@@ -54,7 +54,7 @@ crossings: build
 
 # major-carry DNL and trim codes over 100 mismatch samples a corner, written to doc/mismatch.md
 mismatch: build
-	PYTHONPATH=python $(PYTHON) -m lerpcurrent.mismatch --samples 100 -j 6
+	PYTHONPATH=python $(PYTHON) -m lerpcurrent.mismatch --samples 100 -j 8
 
 check: build generated test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

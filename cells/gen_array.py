@@ -14,6 +14,20 @@ BINARY_UNITS = [1, 2, 4, 8, 16, 30, 62, 126]
 TRIMMED_CELLS = [5, 6, 7]
 TRIM_BITS = 4
 
+# Cells 0 to 4 and the calibration unit are the target of every trim, and cell 7's target
+# carries four times their error. The units of cells 0 to 4 therefore have four times the gate
+# area at the unit's W/L, as two parallel strings of six unit-width devices. A string's
+# degeneration raises its output resistance, so a pair of 9 um strings carries 0.4 % less than a
+# unit with the tail at 0.15 V, and cell 7's trim sees that four times over. At 8.94 um cell 7's
+# codes stay well inside the trim range at every corner (make mismatch).
+STRING_CELLS = [0, 1, 2, 3, 4]
+STRINGS = 2
+STRING_STACK = 2 * UNIT_STACK
+STRING_LENGTH = 8.94
+
+# the layout's grid has these slots left after every source is placed
+GRID_DUMMIES = 8
+
 # Fractional sources keep the unit's 1 um width and scale the stack length instead,
 # because in weak inversion a 0.4 um or 3.2 um device carries up to 16 % more current
 # per width than the unit. The trim lengths are 2 to 4 % shorter than 27 um over the
@@ -79,11 +93,20 @@ def unit(label, index):
                  "40 nA unit, 27 um2 for 1.5 % matching")
 
 
+def strings(label, index):
+    return [Stack(f"unit{label}_{index}{side}", f"tail{label}", STRING_STACK, STRING_LENGTH,
+                  "string", "half of a 40 nA unit, 108 um2 a unit for 0.8 % matching")
+            for side in "ab"[:STRINGS]]
+
+
 def groups():
     """Returns (title, entries) in netlist order; an entry is a Stack or a Device."""
     found = []
     for k, count in enumerate(BINARY_UNITS):
-        entries = [unit(k, i) for i in range(count)]
+        if k in STRING_CELLS:
+            entries = [string for i in range(count) for string in strings(k, i)]
+        else:
+            entries = [unit(k, i) for i in range(count)]
         if k in TRIMMED_CELLS:
             length, count = HALF_SOURCE
             entries.append(Stack(f"half{k}", f"tail{k}", count, length, "half",
@@ -107,6 +130,9 @@ def groups():
                   [Stack("round", "tailrnd", count, length, "round",
                          "0.1 LSB, ten unit stacks in series")]
                   + steered_devices("rnd", 0.1)))
+    found.append(("grid dummies",
+                  [Stack(f"dummy{i}", "VSS", UNIT_STACK, UNIT_LENGTH, "dummy",
+                         "fills the grid, gates on vbn") for i in range(GRID_DUMMIES)]))
     return found
 
 

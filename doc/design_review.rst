@@ -34,10 +34,11 @@ signoff/lc_array.toml and the locked limits.
    * - The trim range misses a 3-sigma cell 7, and a search that keeps bits only while the cell
        is low ends 0.1 LSB short on average.
      - serious
-     - A 0.1 LSB rounding source is on in phase B, and units have 27 um2 of gate for about
-       1.4 percent current sigma.
-     - dnl_cal samples. make mismatch gives cell 7's trim code a sigma of 2.26 to 2.31 codes,
-       so 3 sigma leaves codes 1 to 14 (unmet, listed in signoff/pending)
+     - A 0.1 LSB rounding source is on in phase B. Units have 27 um2 of gate (1.59 percent
+       current sigma), and the units of cells 0 to 4, of which every trim's target is made, have
+       four times that area.
+     - dnl_cal samples. make mismatch keeps mean ± 3 sigma of the trim codes of cells 5, 6 and
+       7 inside codes 1 to 14 at tt, ss and ff
    * - An NMOS output stage with 2.4 uA left for gm puts the TIA's second pole near 5.6 MHz, so
        the lag alone breaks the glitch row and a 0 to 255 step slews below 1 V/us.
      - serious
@@ -102,9 +103,10 @@ signoff/lc_array.toml and the locked limits.
      - README, section Tools and commands; signoff/pending
    * - 250 units with the fractional sources do not fit a 16 x 16 grid symmetric about cell 0.
      - minor
-     - A grid of 5 columns and 63 rows of unit slots with cell 0 at the centre and every cell
-       point-symmetric about it, and the fractional sources in their own point-symmetric group
-       about the centre, inside a ring of dummies.
+     - A grid of 5 columns and 83 rows of unit slots with the calibration unit at the centre and
+       every cell point-symmetric about it, each unit of cells 0 to 4 point-symmetric on its own,
+       and the fractional sources in their own point-symmetric group about the centre, inside a
+       ring of dummies.
      - layout/lc_array.py and tests/test_layout.py; signoff/lc_array.toml (DRC, LVS, rows
        top_weights, trim_steps and trim_gap on the extracted array)
    * - Three top mismatch runs and one comparator sample stop in ngspice with the time step too
@@ -184,8 +186,8 @@ signoff/lc_array.toml and the locked limits.
      - LVS in signoff/lc_array.toml; fault unit_wrong_cell
    * - The top cells' weights could part from their unit counts through the drawn wiring.
      - moderate
-     - Each cell's units are point-symmetric about cell 0 at the grid's centre, and the fractional
-       group is mirrored about it.
+     - Each cell's units are point-symmetric about the grid's centre, and the fractional group is
+       mirrored about it.
      - top_weights row (extracted array)
    * - N+ areas far from a substrate tie, and wide lines closer than their space rule.
      - moderate

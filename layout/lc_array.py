@@ -20,7 +20,7 @@ LAYERS = lookup(["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawin
 
 # all sizes in nm
 COLUMNS = 5
-ROWS = 63
+ROWS = 83
 CENTRE_ROW = ROWS // 2
 CENTRE_COLUMN = COLUMNS // 2
 GAP = 180
@@ -50,7 +50,6 @@ CHANNEL_MARGIN = 1500
 # the second half). A stack with an odd count puts its odd gate in the centre column, so its
 # centroid is exact across the array and off by one gate's share vertically.
 FRACTION_PLAN = [
-    [("unitcal_0", 2, [2], [1])],
     [("half5", 0, [2, 1], [2, 1]), ("trim5_0", 2, [2, 3, 3], [1, 3, 3])],
     [("half6", 0, [2, 1], [2, 1]), ("trim6_0", 2, [2, 3, 3], [1, 3, 3])],
     [("half7", 0, [2, 1], [2, 1]), ("trim7_0", 2, [2, 3, 3], [1, 3, 3])],
@@ -91,7 +90,7 @@ def link_net(name):
 def fraction_slots():
     """Segments of the fractional group, every first half point-symmetric to its second."""
     sources = {source.name: source for source in gen_array.stacks()
-               if source.kind != "unit" or source.top == "tailcal"}
+               if source.kind not in ("unit", "string", "dummy")}
     slots = {}
     for offset, runs in enumerate(FRACTION_PLAN):
         row = CENTRE_ROW + FRACTION_FIRST_ROW + offset
@@ -135,20 +134,54 @@ def spread(pairs_per_cell, positions):
     return dict(zip(positions, order))
 
 
-def main_grid(taken=None):
-    """Cell of each unit slot; every cell is point-symmetric about the centre slot."""
-    taken = fraction_slots() if taken is None else taken
-    units = {str(k): count for k, count in enumerate(gen_array.BINARY_UNITS)}
-    slots = {(CENTRE_ROW, CENTRE_COLUMN): "0"}
+def string_slots(taken):
+    """Segments of the strings of cells 0 to 4. A unit puts one string across columns 0 and 1
+    of a row and the other, turned half a turn, across columns 3 and 4 of the mirrored row,
+    so every unit is point-symmetric on its own."""
+    rows = [r for r in range(ROWS) if (r, 0) not in taken and (r, 1) not in taken]
+    rows.sort(key=lambda r: (abs(r - CENTRE_ROW), r))
+    units = {str(k): gen_array.BINARY_UNITS[k] for k in gen_array.STRING_CELLS}
+    positions = {CENTRE_ROW: "0"}
     units["0"] -= 1
+    rows.remove(CENTRE_ROW)
+    count = sum(units.values())
+    assert len(rows) >= count, "too few free rows for the strings"
+    positions.update(spread({cell: n for cell, n in units.items() if n}, rows[:count]))
+
+    length = [nm(gen_array.STRING_LENGTH)] * (gen_array.STRING_STACK // 2)
+    index = {cell: 0 for cell in positions.values()}
+    slots = {}
+    for row, cell in sorted(positions.items()):
+        tail = f"tail{cell}"
+        first, second = (f"unit{cell}_{index[cell]}{side}_3" for side in "ab")
+        index[cell] += 1
+        slots[row, 0] = Segment(tail, first, length, cell)
+        slots[row, 1] = Segment(first, "VSS", length, cell)
+        slots[ROWS - 1 - row, 3] = Segment("VSS", second, length, cell)
+        slots[ROWS - 1 - row, 4] = Segment(second, tail, length, cell)
+    return slots
+
+
+def main_grid(taken=None):
+    """Cell of each single-stack slot; every cell is point-symmetric about the centre slot,
+    which holds the calibration unit, and the outermost slots hold the grid's dummies."""
+    if taken is None:
+        taken = fraction_slots()
+        taken.update(string_slots(taken))
+    units = {str(k): count for k, count in enumerate(gen_array.BINARY_UNITS)
+             if k not in gen_array.STRING_CELLS}
+    slots = {(CENTRE_ROW, CENTRE_COLUMN): "cal"}
     pairs = [(r, c) for r in range(ROWS) for c in range(COLUMNS)
              if (r, c) < mirror(r, c) and (r, c) not in taken]
     pairs.sort(key=lambda p: (math.hypot((p[0] - CENTRE_ROW) * ROW_PITCH,
                                          (p[1] - CENTRE_COLUMN) * SLOT),
                               math.atan2(p[0] - CENTRE_ROW, p[1] - CENTRE_COLUMN)))
-    wanted = {cell: count // 2 for cell, count in units.items() if count}
-    assert sum(wanted.values()) == len(pairs), "unit slots and units differ in number"
-    for (r, c), cell in spread(wanted, pairs).items():
+    wanted = {cell: count // 2 for cell, count in units.items()}
+    dummies = gen_array.GRID_DUMMIES // 2
+    assert sum(wanted.values()) + dummies == len(pairs), "unit slots and units differ in number"
+    placed = spread(wanted, pairs[:len(pairs) - dummies])
+    placed.update({pair: "dummy" for pair in pairs[len(pairs) - dummies:]})
+    for (r, c), cell in placed.items():
         slots[r, c] = cell
         slots[mirror(r, c)] = cell
     return slots
@@ -164,9 +197,10 @@ def tail_on_left(row, column):
 def plan():
     """Segment of every slot of the grid."""
     slots = fraction_slots()
+    slots.update(string_slots(slots))
     unit = [nm(gen_array.UNIT_LENGTH)] * gen_array.UNIT_STACK
     for (r, c), cell in main_grid(slots).items():
-        tail = f"tail{cell}"
+        tail = "VSS" if cell == "dummy" else f"tail{cell}"
         ends = (tail, "VSS") if tail_on_left(r, c) else ("VSS", tail)
         slots[r, c] = Segment(*ends, unit, cell)
     return slots
@@ -488,7 +522,7 @@ def draw(output):
             box("Metal1.drawing", cx - PAD, y - REGION + 350, cx + PAD, y + 970)
 
     # jogs from pads to lines: links to the centre zone, the rest to the line bundles
-    wired = {source.top for source in gen_array.stacks()}
+    wired = {source.top for source in gen_array.stacks() if source.kind != "dummy"}
     wired |= {segment.left for segment in segments.values() if segment.left.endswith("_link")}
     jogs = []
     for (row, g, where), (cx, net) in sorted(pads.items()):

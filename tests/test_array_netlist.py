@@ -7,6 +7,7 @@ from pathlib import Path
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 NETLIST = CELLS / "lc_array.sp"
 UNITS = {"0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 30, "6": 62, "7": 126, "cal": 1}
+STRING_CELLS = {"0", "1", "2", "3", "4"}
 
 
 def devices():
@@ -29,16 +30,22 @@ def test_no_device_longer_than_ten_micrometres():
     assert lengths and max(lengths) <= 10
 
 
-def test_every_unit_is_its_own_stack_of_three():
+def test_every_unit_is_a_stack_of_three_or_two_strings_of_six():
     stacks = Counter()
     for name, (drain, gate, source, bulk), parameters in devices():
-        match = re.fullmatch(r"xunit(\w+?)_(\d+)_([123])", name)
+        match = re.fullmatch(r"xunit(\w+?)_(\d+[ab]?)_(\d)", name)
         if match:
             assert gate == "vbn" and bulk == "VSS" and "m" not in parameters
-            assert parameters["w"] == "1u" and parameters["l"] == "9u"
+            length = "8.94u" if match.group(1) in STRING_CELLS else "9u"
+            assert parameters["w"] == "1u" and parameters["l"] == length
             stacks[match.group(1), match.group(2)] += 1
-    assert set(stacks.values()) == {3}
-    assert Counter(cell for cell, _ in stacks) == UNITS
+    for (cell, unit), count in stacks.items():
+        if cell in STRING_CELLS:
+            assert unit[-1] in "ab" and count == 6, (cell, unit)
+        else:
+            assert unit.isdigit() and count == 3, (cell, unit)
+    units = Counter(cell for cell, unit in stacks if not unit.endswith("b"))
+    assert units == UNITS
 
 
 def test_every_element_is_a_kit_device():

@@ -13,22 +13,40 @@ import lc_array  # noqa: E402
 
 
 def fractional_sources():
-    return [s for s in gen_array.stacks() if s.kind != "unit" or s.top == "tailcal"]
+    return [s for s in gen_array.stacks() if s.kind not in ("unit", "string", "dummy")]
 
 
 def test_grid_holds_the_netlist_units_point_symmetric():
     slots = lc_array.main_grid()
-    assert slots[lc_array.CENTRE_ROW, lc_array.CENTRE_COLUMN] == "0"
+    assert slots[lc_array.CENTRE_ROW, lc_array.CENTRE_COLUMN] == "cal"
     for (r, c), cell in slots.items():
         assert slots[lc_array.mirror(r, c)] == cell
-    assert Counter(slots.values()) == {str(k): n for k, n in enumerate(gen_array.BINARY_UNITS)}
+    wanted = {str(k): n for k, n in enumerate(gen_array.BINARY_UNITS)
+              if k not in gen_array.STRING_CELLS}
+    wanted.update(cal=1, dummy=gen_array.GRID_DUMMIES)
+    assert Counter(slots.values()) == wanted
 
 
 def test_every_slot_is_filled_once():
     plan = lc_array.plan()
     assert set(plan) == {(r, c) for r in range(lc_array.ROWS) for c in range(lc_array.COLUMNS)}
-    units = [segment for segment in plan.values() if segment.owner.isdigit()]
-    assert len(units) == sum(gen_array.BINARY_UNITS)
+    gates = Counter()
+    for segment in plan.values():
+        gates[segment.owner] += len(segment.lengths)
+    for k, units in enumerate(gen_array.BINARY_UNITS):
+        per_unit = (gen_array.STRINGS * gen_array.STRING_STACK if k in gen_array.STRING_CELLS
+                    else gen_array.UNIT_STACK)
+        assert gates[str(k)] == units * per_unit, k
+
+
+def test_each_string_unit_is_point_symmetric_on_its_own():
+    slots = lc_array.string_slots(lc_array.fraction_slots())
+    firsts = [(place, segment) for place, segment in slots.items() if place[1] == 0]
+    assert len(firsts) == sum(gen_array.BINARY_UNITS[k] for k in gen_array.STRING_CELLS)
+    for (r, c), segment in firsts:
+        image = slots[lc_array.mirror(r, c)]
+        assert segment.left == image.right == f"tail{segment.owner}"
+        assert slots[r, 1].right == slots[lc_array.mirror(r, 1)].left == "VSS"
 
 
 def test_fractional_group_holds_every_fractional_stack_once():
@@ -78,7 +96,7 @@ def test_a_plan_that_leaves_out_a_stack_fails(monkeypatch):
 
 def test_a_plan_with_a_wrong_gate_count_fails(monkeypatch):
     plan = [list(runs) for runs in lc_array.FRACTION_PLAN]
-    plan[0] = [("unitcal_0", 2, [2], [2])]
+    plan[0] = [("half5", 0, [2, 1], [2, 2]), plan[0][1]]
     monkeypatch.setattr(lc_array, "FRACTION_PLAN", plan)
-    with pytest.raises(AssertionError, match="unitcal_0"):
+    with pytest.raises(AssertionError, match="half5"):
         lc_array.fraction_slots()

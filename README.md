@@ -64,9 +64,10 @@ array.
 | trim_steps, trim step error | at most 5 % | 2.7 % | ss | extracted array |
 | trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.203 LSB | ff | extracted array |
 
-The array passes DRC and LVS in signoff/lc_array.toml, and both planted faults are caught. The
-noise estimate, the spread of cell 7's trim codes and CI's cost are unmet and listed in
-signoff/pending with their figures and causes. The model, the agreement bench, the logic bench,
+The array passes DRC and LVS in signoff/lc_array.toml, and both planted faults are caught. Over
+100 mismatch samples at each of tt, ss and ff, `make mismatch` keeps mean ± 3 sigma of every trim
+code inside codes 1 to 14 (doc/mismatch.md). The noise estimate and CI's cost are unmet and listed
+in signoff/pending with their figures and causes. The model, the agreement bench, the logic bench,
 the logic's flow and the datasheet are not built yet, so their rows are open.
 
 ## Ports of lc_top
@@ -96,9 +97,13 @@ reset.
 ## Layout
 
 The current-cell array is drawn by layout/lc_array.py with KLayout's Python module from the same
-records that cells/gen_array.py types out as the schematic. Units sit on a grid of 5 columns and 63
-rows, each cell point-symmetric about cell 0 at the centre, with the fractional sources in their own
-point-symmetric group, a ring of dummies, and the cascodes and switch pairs along one edge.
+records that cells/gen_array.py types out as the schematic. Units sit on a grid of 5 columns and 83
+rows of slots. The units of cells 0 to 4 have four times the gate area of the others, since every
+trim's target is made of them, and each is two strings of six devices, one across columns 0 and 1
+of a row and the other turned half a turn across columns 3 and 4 of the mirrored row. The units of
+cells 5 to 7 fill the other slots point-symmetric about the calibration unit at the centre, the
+fractional sources form their own point-symmetric group, eight dummy stacks fill the outermost
+slots, a ring of dummies surrounds the grid, and the cascodes and switch pairs run along one edge.
 signoff/lc_array.toml judges its DRC, LVS and extraction and holds the array bench's rows on the
 extracted netlist, and layout/rules.py measures the latch-up tie distance (LU.b) and the wide-metal
 spacing rules. The other blocks are not drawn yet and are simulated as schematics.

@@ -245,3 +245,23 @@ with the fractional sources scaled to match, were tried in a copy of the same co
 run. The unit sigma fell to 1.39 percent and cell 7's code sigma only to 2.10 codes around a mean
 of 7.03, so 3 sigma still spans 0.73 to 13.33, and the larger units are not taken. The trimmed
 carries meet 0.5 LSB in all 300 samples of `make mismatch`, worst 0.279 LSB.
+
+The source currents of the extracted array at ss (`signoff sim` of the drift bench, 100 samples,
+commit fb66f12) split cell 7's needed trim into its terms. Cells 0 to 4 and the calibration unit,
+taken four times, give 0.34 LSB sigma, cell 7 itself 0.135 LSB, and the rounded trims of cells 5
+and 6 0.126 LSB. Only the first term is worth buying down, so the second attempt gave the units of
+cells 0 to 4 alone four times the gate area at the unit's W/L, as two parallel strings of six
+1 by 9 um devices. In a copy with the schematic array, cell 7's code sigma fell to 1.50 codes at ss
+as the terms predict, but its mean fell by 2.2 codes at tt, ss and ff. A string's five lower devices
+degenerate its top one, so its output resistance is higher than a unit's, and with the tail at
+0.15 V a pair of strings carries 0.4 percent less than a unit (an operating point of both without
+mismatch). Cell 7's target carries four times that. The third attempt shortened the strings'
+devices to 8.96 um, which `make mismatch` showed still 0.5 codes low at ss (mean 6.07, sigma 1.67,
+3 sigma reaching code 1.07). The fourth, 8.94 um, is taken. With it `make mismatch` gives cell
+7's code a sigma of 1.46, 1.50 and 1.37 codes around means of 8.43, 7.14 and 9.24 at tt, ss and
+ff, so mean ± 3 sigma stays inside codes 1 to 14 at every corner, and the trimmed carries' worst
+falls from 0.279 to 0.162 LSB at 0 C. The grid grew to 83 rows, with the
+calibration unit alone at its centre and eight dummy stacks in its outermost slots. The larger
+gate area on vbn moves the bias settling after the supply ramp from 5.38 to 6.56 us at ff and the
+bias regulator's phase margin from 65.7 to 73.5 degrees at ss (startup and bias_loop benches,
+extracted array). The array's device count grows from 939 to 1242 in the schematic.

@@ -10,44 +10,44 @@ Each DNL row gives the worst magnitude of the seven major carries of a sample, a
 
 | Major-carry DNL | Mean (LSB) | Sigma (LSB) | Worst (LSB) |
 |---|---|---|---|
-| before trim, 0 C | 0.282 | 0.140 | 0.856 |
-| trimmed at 0 C, read at 0 C | 0.104 | 0.036 | 0.254 |
-| trimmed at 0 C, read at 70 C | 0.110 | 0.041 | 0.230 |
+| before trim, 0 C | 0.280 | 0.142 | 0.898 |
+| trimmed at 0 C, read at 0 C | 0.081 | 0.022 | 0.130 |
+| trimmed at 0 C, read at 70 C | 0.118 | 0.036 | 0.192 |
 
 | Cell | Mean code | Sigma | Min | Max | Mean ± 3 sigma inside codes 1 to 14 |
 |---|---|---|---|---|---|
-| 5 | 7.62 | 0.71 | 6 | 9 | yes |
-| 6 | 7.59 | 1.14 | 5 | 11 | yes |
-| 7 | 7.44 | 2.26 | 0 | 14 | no |
+| 5 | 7.77 | 0.65 | 7 | 9 | yes |
+| 6 | 7.99 | 1.05 | 6 | 11 | yes |
+| 7 | 8.43 | 1.46 | 4 | 12 | yes |
 
 ## ss
 
 | Major-carry DNL | Mean (LSB) | Sigma (LSB) | Worst (LSB) |
 |---|---|---|---|
-| before trim, 0 C | 0.287 | 0.136 | 0.854 |
-| trimmed at 0 C, read at 0 C | 0.106 | 0.037 | 0.226 |
-| trimmed at 0 C, read at 70 C | 0.117 | 0.039 | 0.248 |
+| before trim, 0 C | 0.273 | 0.129 | 0.820 |
+| trimmed at 0 C, read at 0 C | 0.088 | 0.022 | 0.162 |
+| trimmed at 0 C, read at 70 C | 0.104 | 0.039 | 0.219 |
 
 | Cell | Mean code | Sigma | Min | Max | Mean ± 3 sigma inside codes 1 to 14 |
 |---|---|---|---|---|---|
-| 5 | 7.48 | 0.73 | 6 | 9 | yes |
-| 6 | 7.19 | 1.15 | 5 | 10 | yes |
-| 7 | 6.59 | 2.31 | 0 | 14 | no |
+| 5 | 7.50 | 0.66 | 6 | 9 | yes |
+| 6 | 7.39 | 1.02 | 6 | 10 | yes |
+| 7 | 7.14 | 1.50 | 4 | 11 | yes |
 
 ## ff
 
 | Major-carry DNL | Mean (LSB) | Sigma (LSB) | Worst (LSB) |
 |---|---|---|---|
-| before trim, 0 C | 0.287 | 0.145 | 0.893 |
-| trimmed at 0 C, read at 0 C | 0.107 | 0.041 | 0.279 |
-| trimmed at 0 C, read at 70 C | 0.109 | 0.039 | 0.246 |
+| before trim, 0 C | 0.304 | 0.150 | 0.950 |
+| trimmed at 0 C, read at 0 C | 0.086 | 0.025 | 0.145 |
+| trimmed at 0 C, read at 70 C | 0.136 | 0.043 | 0.251 |
 
 | Cell | Mean code | Sigma | Min | Max | Mean ± 3 sigma inside codes 1 to 14 |
 |---|---|---|---|---|---|
-| 5 | 7.65 | 0.70 | 6 | 9 | yes |
-| 6 | 7.72 | 1.16 | 5 | 11 | yes |
-| 7 | 7.89 | 2.26 | 1 | 14 | no |
+| 5 | 7.93 | 0.66 | 7 | 9 | yes |
+| 6 | 8.36 | 0.97 | 6 | 11 | yes |
+| 7 | 9.24 | 1.37 | 6 | 12 | yes |
 
 ![Carry DNL of carries 31, 63 and 127 before trim and trimmed at 0 C read at 70 C, per corner](mismatch.png)
 
-The runs are in build/mismatch/CORNER and took 48.2 minutes of wall time and 180.0 CPU-minutes.
+The runs are in build/mismatch/CORNER and took 36.4 minutes of wall time and 253.4 CPU-minutes.
