@@ -91,15 +91,15 @@ signoff/lc_array.toml and the locked limits.
      - serious
      - The drift bench measures every source of the array alone at 0 C and 70 C on one mismatch
        draw, replays the calibration's search at 0 C on those currents, and reads the seven
-       carries at 70 C with the trims found. A trimmed carry moves by at most 0.199 LSB from
-       0 C to 70 C over 100 samples a corner (ss), and the carries read at 70 C stay within
-       0.248 LSB (make mismatch). The DNL budget below carries the drift term.
+       carries at 70 C with the trims found. A trimmed carry moves by at most 0.190 LSB from
+       0 C to 70 C over 100 samples a corner (ff), and the carries read at 70 C stay within
+       0.251 LSB (make mismatch). The DNL budget below carries the drift term.
      - drift and drift_superposition rows (6 samples at every corner); doc/mismatch.md
    * - The top deck at about 600 transistors and 100 us costs minutes a run.
      - minor
      - Top runs are timed and recorded with the transistor count and what limits the time step.
-       The top deck now holds about 1650 devices with the extracted array, and CI's CPU time is
-       over its budget after the attempts that doc/failures.md records.
+       The top deck now holds 1999 MOS devices, 1448 of them in the extracted array, and CI's
+       CPU time is over its budget after the attempts that doc/failures.md records.
      - README, section Tools and commands; signoff/pending
    * - 250 units with the fractional sources do not fit a 16 x 16 grid symmetric about cell 0.
      - minor
@@ -228,10 +228,10 @@ directly (dnl_cal, drift) are met, since the terms do not all reach their worst 
      - unit mismatch, not measured on its own
    * - comparator-input noise at 3 sigma
      - 0.17
-     - 0.59 to 0.66 LSB, an estimate from .noise, cal_noise row (unmet)
+     - 0.56 to 0.66 LSB, an estimate from .noise, cal_noise row (unmet)
    * - drift from 0 C to 70 C
      - 0.2
-     - 0.199 LSB worst over 100 samples a corner (make mismatch, extracted array), drift row
+     - 0.190 LSB worst over 100 samples a corner (make mismatch, extracted array), drift row
    * - sum
      - 0.65
      - over the 0.5 LSB limit by the drift and noise terms

@@ -23,7 +23,7 @@ crossover connects its cell to DUMP and SUM but never ROW to SUM.
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` at commit e4102c3, whose `make check` runs
+Figures are from the clean-clone run of `.ci/run` at commit e20bb5e, whose `make check` runs
 `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. The array is simulated as
 extracted from its drawn layout, the other blocks as schematic transistors with estimated wire
 loads, and the trim logic in Icarus through d_cosim. Mismatch rows give the worst of six fixed-seed
@@ -32,21 +32,21 @@ array.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| dnl_cal, major-carry DNL after calibration | at most 0.5 LSB | 0.184 LSB | ss sample 1 of 18 runs | extracted array |
-| dnl_raw, major-carry DNL before trim | reported | 0.601 LSB | tt sample 1 of 18 runs | extracted array |
-| function_cal, DNL after calibration without mismatch | at most 0.5 LSB | 0.104 LSB | tt | extracted array |
+| dnl_cal, major-carry DNL after calibration | at most 0.5 LSB | 0.150 LSB | ff sample 1 of 18 runs | extracted array |
+| dnl_raw, major-carry DNL before trim | reported | 0.522 LSB | tt sample 6 of 18 runs | extracted array |
+| function_cal, DNL after calibration without mismatch | at most 0.5 LSB | 0.086 LSB | tt | extracted array |
 | cal_time | at most 64 cycles | 56 cycles | tt, ss, ff | extracted array |
 | function_fs, ROW at full scale | 0.84 to 0.86 V | 0.852 V | tt | extracted array |
 | idd_fs, supply current at full scale | at most 45 uA | 32.8 uA | tt | extracted array |
 | idd_fs_corners, the same at every corner | at most 45 uA | 33.3 uA | ff | extracted array |
 | idd_cal, supply current with the comparator active | at most 45 uA | 40.5 uA | ff | extracted array |
-| settle, 127 to 128 step to 0.5 LSB | at most 800 ns | 49.8 ns | ff, 1.08 V, 0 C | extracted array |
-| settle_fine, 127 to 128 step to 0.1 LSB | at most 250 ns | 132 ns | tt | extracted array |
-| settle_full, 0 to 255 step | at most 800 ns | 314 ns | ss, 1.08 V, 0 C | extracted array |
-| glitch, net impulse at 127 to 128 | at most 200 pV s | 74.0 pV s | ss | extracted array |
+| settle, 127 to 128 step to 0.5 LSB | at most 800 ns | 52.3 ns | ff, 1.08 V, 0 C | extracted array |
+| settle_fine, 127 to 128 step to 0.1 LSB | at most 250 ns | 133 ns | tt | extracted array |
+| settle_full, 0 to 255 step | at most 800 ns | 313 ns | ss, 1.08 V, 0 C | extracted array |
+| glitch, net impulse at 127 to 128 | at most 200 pV s | 73.2 pV s | ss | extracted array |
 | tia_pm, TIA loop phase margin | at least 55 deg | 65.0 deg | ff | extracted array |
-| dump_pm, DUMP follower phase margin | at least 55 deg | 63.7 deg | ff | extracted array |
-| bias_pm, bias regulator phase margin | at least 55 deg | 65.7 deg | ss | extracted array |
+| dump_pm, DUMP follower phase margin | at least 55 deg | 63.5 deg | ff | extracted array |
+| bias_pm, bias regulator phase margin | at least 55 deg | 73.4 deg | ss | extracted array |
 | preamp_pm, comparator auto-zero loop | at least 55 deg | 86.0 deg | ss | schematic |
 | tia_dc_gain, TIA loop gain at 10 Hz | at least 68 dB | 73.5 dB | ss, 1.08 V | extracted array |
 | ota_headroom, OTA pairs and tails above saturation | at least 0.05 V | 0.075 V | ss, 1.08 V | extracted array |
@@ -54,14 +54,14 @@ array.
 | driver_cascode, lowest switch source node | at least 0.3 V | 0.450 V | ss | extracted array |
 | driver_crossover, cell 7's gate crossover over VDDD | at least 0.85 | 0.999 | ff | extracted array |
 | comp_offset, residual comparator offset | at most 0.07 mV | 0.0224 mV | ss sample 5 | schematic |
-| startup_vbn, bias settling after the supply ramp | at most 8 us | 5.38 us | ff | extracted array |
-| drift, carries at 70 C with trims found at 0 C | at most 0.5 LSB | 0.147 LSB | ss sample 2 | extracted array |
-| drift_superposition, source currents against their sum | at most 0.02 LSB | 0.0017 LSB | tt sample 5 | extracted array |
-| cal_noise, noise of one trim decision at 3 sigma | at most 0.17 LSB | 0.687 LSB, unmet | ff | estimate from .noise, extracted array |
+| startup_vbn, bias settling after the supply ramp | at most 8 us | 6.55 us | ff | extracted array |
+| drift, carries at 70 C with trims found at 0 C | at most 0.5 LSB | 0.197 LSB | ff sample 3 | extracted array |
+| drift_superposition, source currents against their sum | at most 0.02 LSB | 0.0017 LSB | tt sample 2 | extracted array |
+| cal_noise, noise of one trim decision at 3 sigma | at most 0.17 LSB | 0.661 LSB, unmet | ff | estimate from .noise, extracted array |
 | latchup_ties, N+ farther than 20 um from a tie (LU.b) | 0 | 0 | drawn array | layout |
 | wide_metal_space, wide-metal spacing violations | 0 | 0 | drawn array | layout |
-| top_weights, weight error of cells 5 to 7 at mid trim | at most 0.35 LSB | 0.088 LSB | ff | extracted array |
-| trim_steps, trim step error | at most 5 % | 2.7 % | ss | extracted array |
+| top_weights, weight error of cells 5 to 7 at mid trim | at most 0.35 LSB | 0.111 LSB | tt | extracted array |
+| trim_steps, trim step error | at most 5 % | 2.8 % | ss | extracted array |
 | trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.203 LSB | ff | extracted array |
 
 The array passes DRC and LVS in signoff/lc_array.toml, and both planted faults are caught. Over
@@ -132,9 +132,9 @@ and a run whose only failures are listed there ends SIGNOFF OPEN.
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own wall and
 CPU time.
 
-The clean-clone run at commit e4102c3 took 63.3 minutes of wall time and 430 CPU-minutes on 8
-cores. Its 21 top runs took 331 of those minutes, about 16 CPU-minutes each, and one top run at tt
-takes 14.5 minutes of wall time on its own (`make channel`). This is over CI's budget of about 30
+The clean-clone run at commit e20bb5e took 75.1 minutes of wall time and 517 CPU-minutes on 8
+cores. Its 21 top runs took about 401 of those minutes, 19 CPU-minutes each, and the nominal top
+run at tt, which `make channel` runs, took 17.5 of them. This is over CI's budget of about 30
 minutes, as signoff/pending records.
 
 ## Layout of the repository
