@@ -148,12 +148,14 @@ def string_slots(taken):
     assert len(rows) >= count, "too few free rows for the strings"
     positions.update(spread({cell: n for cell, n in units.items() if n}, rows[:count]))
 
-    length = [nm(gen_array.STRING_LENGTH)] * (gen_array.STRING_STACK // 2)
+    half = gen_array.STRING_STACK // 2
+    length = [nm(gen_array.STRING_LENGTH)] * half
     index = {cell: 0 for cell in positions.values()}
     slots = {}
     for row, cell in sorted(positions.items()):
         tail = f"tail{cell}"
-        first, second = (f"unit{cell}_{index[cell]}{side}_3" for side in "ab")
+        first, second = (f"{string.name}_{half}"
+                         for string in gen_array.strings(cell, index[cell]))
         index[cell] += 1
         slots[row, 0] = Segment(tail, first, length, cell)
         slots[row, 1] = Segment(first, "VSS", length, cell)
