@@ -63,6 +63,19 @@ def read_figures(log):
     return figures
 
 
+def verdict(misses, failed):
+    lines = []
+    if misses:
+        lines.append("Rows missed: " + ", ".join(misses) + ".")
+    if failed:
+        lines.append("Runs that did not finish: " + ", ".join(failed) + ".")
+    if not misses and not failed:
+        lines.append("Every row was met at every crossing.")
+    elif not misses:
+        lines.append("Every row was met in the runs that finished.")
+    return lines
+
+
 def run(bench, corner):
     folder = Path("build/crossings", f"{bench}_{corner}")
     command = ["signoff", "sim", str(CROSSINGS), bench, "--corner", corner, "--out", str(folder),
@@ -138,12 +151,7 @@ def main():
         seconds = [f"{times[bench, corner]:.0f}" for corner in corners]
         lines.append(f"| {bench} | " + " | ".join(seconds) + " |")
     lines.append("")
-    if misses:
-        lines.append("Rows missed: " + ", ".join(misses) + ".")
-    else:
-        lines.append("Every row was met at every crossing.")
-    if failed:
-        lines.append("Runs that did not finish: " + ", ".join(failed) + ".")
+    lines += verdict(misses, failed)
     DOCUMENT.write_text("\n".join(lines) + "\n")
     return 1 if failed else 0
 

@@ -95,7 +95,7 @@ def unit(label, index):
 
 def strings(label, index):
     return [Stack(f"unit{label}_{index}{side}", f"tail{label}", STRING_STACK, STRING_LENGTH,
-                  "string", "half of a 40 nA unit, 108 um2 a unit for 0.8 % matching")
+                  "string", "half of a 40 nA unit, 107 um2 a unit for 0.8 % matching")
             for side in "ab"[:STRINGS]]
 
 

@@ -44,3 +44,19 @@ def test_rows_for_keeps_the_benches_rows():
                         {"name": "settle", "figure": "step.settle_ns", "max": 800}]}
     rows = crossings.rows_for(project, ["tia_loop", "top"])
     assert [row["name"] for row in rows] == ["tia_pm"]
+
+
+def test_verdict_with_every_run_met():
+    assert crossings.verdict([], []) == ["Every row was met at every crossing."]
+
+
+def test_verdict_never_claims_a_crossing_that_did_not_run():
+    lines = crossings.verdict([], ["step at fast_cold_low"])
+    assert "Every row was met at every crossing." not in lines
+    assert lines == ["Runs that did not finish: step at fast_cold_low.",
+                     "Every row was met in the runs that finished."]
+
+
+def test_verdict_lists_misses_and_stopped_runs():
+    lines = crossings.verdict(["settle at ss_cold"], ["top at tt"])
+    assert lines == ["Rows missed: settle at ss_cold.", "Runs that did not finish: top at tt."]
