@@ -7,10 +7,12 @@ EDGE_NS = 2
 # such a step, which left the next code's level 0.24 LSB low.
 CARRY_RAMP = [255, 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
 
-# top: codes change on falling clock edges (whole microseconds) and are registered half a period later
-TOP_CODES = ([(t, 0) for t in range(0, 10)]
-             + [(10 + i, code) for i, code in enumerate(CARRY_RAMP)]
-             + [(26, 0)]
+# top: in reset the code passes the trim logic straight to the drivers, so it changes on a rising
+# edge and is latched on the falling edge after it. After calibration it changes on a falling edge
+# and is registered on the rising edge after it.
+TOP_CODES = ([(t + 0.5, 0) for t in range(0, 10)]
+             + [(10.5 + i, code) for i, code in enumerate(CARRY_RAMP)]
+             + [(26.5, 0)]
              + [(85 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
 TOP_RELEASE_US = 27.2
 TOP_STOP_US = 103

@@ -167,6 +167,7 @@ foreach az high low
     let tv = {$voltage_plot}.tia_voltage
     let dv = {$voltage_plot}.dump_voltage
     let tia_loop = (tv * tia_current_gain - 1) / (2 + tv + tia_current_gain)
+    wrdata tia_loop_{$name}.txt tia_loop
     let dump_loop = (dv * dump_current_gain - 1) / (2 + dv + dump_current_gain)
     alter iprobe_a ac = 0
     alter iprobe_b ac = 0

@@ -35,6 +35,9 @@ module lc_cal (
     logic [1:0] trim_bit;
     logic [3:0] trims [3];
     logic [7:0] target_code;
+    logic [7:0] bits_registered;
+    logic cal_registered, rnd_registered, az_registered, strobe_registered;
+    logic comp_en_registered, done_registered;
 
     // sequence
     always_comb begin
@@ -91,34 +94,49 @@ module lc_cal (
     // unsettled by about 0.1 LSB.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cal <= 1'b0;
-            rnd <= 1'b0;
-            az <= 1'b1;
-            strobe <= 1'b0;
-            comp_en <= 1'b1;
-            cal_done <= 1'b0;
+            cal_registered <= 1'b0;
+            rnd_registered <= 1'b0;
+            az_registered <= 1'b1;
+            strobe_registered <= 1'b0;
+            comp_en_registered <= 1'b1;
+            done_registered <= 1'b0;
         end else begin
-            cal <= next_phase == PhaseB || next_phase == PhaseC;
-            rnd <= next_phase == PhaseB || next_phase == PhaseC;
-            az <= next_phase == Settle || next_phase == SettleA || next_phase == PhaseA;
-            strobe <= next_phase == PhaseC;
-            comp_en <= next_phase != Done;
-            cal_done <= next_phase == Done;
+            cal_registered <= next_phase == PhaseB || next_phase == PhaseC;
+            rnd_registered <= next_phase == PhaseB || next_phase == PhaseC;
+            az_registered <= next_phase == Settle || next_phase == SettleA || next_phase == PhaseA;
+            strobe_registered <= next_phase == PhaseC;
+            comp_en_registered <= next_phase != Done;
+            done_registered <= next_phase == Done;
         end
     end
 
     // code path, live while reset is asserted and after calibration
     assign target_code = 8'b0010_0000 << next_target;
 
-    always_ff @(posedge clk) begin
-        if (!rst_n || next_phase == Done) bits <= d;
-        else if (next_phase == SettleA || next_phase == PhaseA) bits <= target_code;
-        else if (next_phase == PhaseB || next_phase == PhaseC) bits <= target_code - 8'd1;
-        else bits <= '0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) bits_registered <= '0;
+        else if (next_phase == Done) bits_registered <= d;
+        else if (next_phase == SettleA || next_phase == PhaseA) bits_registered <= target_code;
+        else if (next_phase == PhaseB || next_phase == PhaseC)
+            bits_registered <= target_code - 8'd1;
+        else bits_registered <= '0;
     end
 
-    assign trim5 = trims[0];
-    assign trim6 = trims[1];
-    assign trim7 = trims[2];
+    // Every output is gated by rst_n itself, so it is known as soon as reset is asserted. A reset
+    // held low from power-up has no falling edge, and the registers above stay unknown in
+    // simulation until the first clock edge. While reset is asserted D passes straight to the
+    // drivers, which pass it on the falling clock edge, and release turns the code to the
+    // settling code 0.
+    assign bits = rst_n ? bits_registered : d;
+    assign cal = rst_n & cal_registered;
+    assign rnd = rst_n & rnd_registered;
+    assign az = !rst_n | az_registered;
+    assign strobe = rst_n & strobe_registered;
+    assign comp_en = !rst_n | comp_en_registered;
+    assign cal_done = rst_n & done_registered;
+
+    assign trim5 = rst_n ? trims[0] : MidTrim;
+    assign trim6 = rst_n ? trims[1] : MidTrim;
+    assign trim7 = rst_n ? trims[2] : MidTrim;
 
 endmodule

@@ -121,6 +121,7 @@ def test_glitch_impulse_of_balanced_lobes_is_near_zero():
 
 def clocked_table(schedule, level, registered, settle_tau=30e-9):
     # schedule: (code, reset, done) for each clock cycle; rising edges at k + 0.5 us
+    # In the top deck the pins change on the rising edge while reset is asserted.
     step = 2e-9
     cycles = len(schedule)
     time = np.arange(0, (cycles + 1) * PERIOD, step)
@@ -132,7 +133,12 @@ def clocked_table(schedule, level, registered, settle_tau=30e-9):
     current = ZERO
     for k, (code, in_reset, in_done) in enumerate(schedule):
         # registered codes change on falling edges, pin codes just after rising edges
-        start = k * PERIOD + (0 if registered else 0.6 * PERIOD)
+        if not registered:
+            start = k * PERIOD + 0.6 * PERIOD
+        elif in_reset:
+            start = k * PERIOD + 0.5 * PERIOD
+        else:
+            start = k * PERIOD
         span = time >= start
         for bit in range(8):
             bits[bit, span] = VDD * (code >> bit & 1)
@@ -162,6 +168,18 @@ def top_table():
                 + [(code, False, True) for code in RAMP] + [(255, False, True)])
     return clocked_table(schedule, lambda code, reset: RAW[code] if reset else TRIMMED[code],
                          registered=True)
+
+
+def test_applied_codes_read_both_paths():
+    # three codes in reset, changed on rising edges, then three registered from falling edges
+    schedule = [(1, True, False), (2, True, False), (3, True, False),
+                (4, False, False), (5, False, False), (6, False, False)]
+    table = clocked_table(schedule, lambda code, reset: RAW[code], registered=True)
+    applied = measure.applied_codes(table, VDD / 2)
+    assert [code for _, _, code in applied] == [1, 2, 3, 4, 5, 6]
+    for k, (registered, edge, _) in enumerate(applied):
+        assert registered == pytest.approx((k + 0.5) * PERIOD, abs=5e-9)
+        assert edge == pytest.approx((k + 1) * PERIOD, abs=5e-9)
 
 
 def cut(table, end):

@@ -110,9 +110,11 @@ def glitch_impulse(time, signal, edge, period, final):
     return abs(np.trapezoid(signal[window] - final, time[window]))
 
 
-def applied_codes(table, threshold, registered):
-    # The switch drivers pass a code on the falling clock edge. Through the trim logic the code
-    # is the one registered on the rising edge before it, from the step deck the one on the pins.
+def applied_codes(table, threshold):
+    # The switch drivers pass a code on the falling clock edge. After reset the trim logic
+    # registers it on the rising edge before, from pins that change on falling edges. In reset,
+    # and in the step deck, it comes straight from pins that change at or just after the rising
+    # edge. Both are stable halfway between the two edges, where the code is read.
     time = column(table, "time")
     clock = column(table, "clk")
     rising = edges(time, clock, threshold, rising=True)
@@ -122,7 +124,7 @@ def applied_codes(table, threshold, registered):
         later = falling[falling > start]
         if later.size == 0:
             break
-        at = start if registered else later[0]
+        at = 0.5 * (start + later[0])
         code = 0
         for bit in range(8):
             if sample(time, column(table, f"d{bit}"), at) > threshold:
@@ -166,23 +168,32 @@ def clock_period(table, threshold):
     return float(np.median(np.diff(rising)))
 
 
-def top_figures(table, vdd):
+def ramp_levels(table, vdd, end=float("inf")):
+    """Levels of the codes applied in reset (raw) and after calibration (trimmed), from the
+    cycles applied before end."""
     threshold = vdd / 2
     period = clock_period(table, threshold)
     time = column(table, "time")
     raw, trimmed = {}, {}
-    for registered, applied, code in applied_codes(table, threshold, registered=True):
+    for registered, applied, code in applied_codes(table, threshold):
+        if applied >= end:
+            break
         check_window(time, applied, period)
         # A window in which reset or cal_done changes belongs to neither ramp, so it is skipped.
-        end = applied + READ_END * period
-        released = steady_state(time, column(table, "rst_n"), registered, end, threshold)
-        done = steady_state(time, column(table, "cal_done"), registered, end, threshold)
+        finish = applied + READ_END * period
+        released = steady_state(time, column(table, "rst_n"), registered, finish, threshold)
+        done = steady_state(time, column(table, "cal_done"), registered, finish, threshold)
         if released is None or done is None:
             continue
         if not released:
             raw[code] = settled_level(table, applied, period)
         elif done:
             trimmed[code] = settled_level(table, applied, period)
+    return raw, trimmed
+
+
+def top_figures(table, vdd):
+    raw, trimmed = ramp_levels(table, vdd)
     dnl_raw, _ = carry_dnl(raw)
     dnl_cal, per_carry = carry_dnl(trimmed)
     figures = {
@@ -202,7 +213,7 @@ def step_figures(table, vdd):
     period = clock_period(table, threshold)
     time = column(table, "time")
     row = column(table, "row")
-    applied = [(edge, code) for _, edge, code in applied_codes(table, threshold, registered=False)]
+    applied = [(edge, code) for _, edge, code in applied_codes(table, threshold)]
     for edge, _ in applied:
         check_window(time, edge, period)
     # The first cycles see the bias still settling, so each level is read in the last cycle

@@ -66,9 +66,12 @@ array.
 
 The array passes DRC and LVS in signoff/lc_array.toml, and both planted faults are caught. Over
 100 mismatch samples at each of tt, ss and ff, `make mismatch` keeps mean ± 3 sigma of every trim
-code inside codes 1 to 14 (doc/mismatch.md). The noise estimate and CI's cost are unmet and listed
-in signoff/pending with their figures and causes. The model, the agreement bench, the logic bench,
-the logic's flow and the datasheet are not built yet, so their rows are open.
+code inside codes 1 to 14 (doc/mismatch.md). The noise estimate, the model's agreement with the
+transistors and CI's cost are unmet and listed in signoff/pending with their figures and causes.
+
+The datasheet (doc/datasheet.md) gives each row's figure at tt, ss and ff with its source, trim
+state and run, the supply current with the comparator idle and active, the channel's area, and
+plots of the steps, the TIA loop gain, the DNL over mismatch and the model's transfer.
 
 ## Ports of lc_top
 
@@ -94,6 +97,85 @@ the calibration unit and the rounding source (B), and the latch decision (C). ca
 cycles after reset release, the comparator's bias switches off, and the trims hold until the next
 reset.
 
+## Trim logic
+
+lc_cal gates every output with RST_N itself, so the outputs are known as soon as reset is
+asserted, with no clock edge and no falling edge of RST_N. While reset is asserted D passes
+straight to the switch drivers, which pass it on the falling clock edge, so the top deck changes
+its raw-carry codes on rising edges. After release bits is registered again and starts from code 0.
+
+The command bench `logic` runs two Icarus testbenches. tb/lc_cal_reset_tb.sv holds RST_N low
+from time zero, which raises no event, or drives it low from an unknown level, with the clock
+running or stopped low or high for the first 5 us of reset. It counts unknown output bits while
+reset is asserted and over 80 cycles after release with the clock running (logic.reset_unknowns).
+Each stopped clock is started before release, because a register whose reset has no falling
+edge stays unknown in simulation until a clock edge in reset. A release with no clock edge during
+a reset held from time zero is not tested.
+
+tb/lc_channel_tb.sv runs the real-number model with lc_cal inside it over 500 weight sets from
+fixed seeds, one in five with all three top cells beyond the trim range, and counts failed checks
+(logic.failures). The planted fault lsb_first searches the trim bits from the LSB up, and the
+logic bench must fail.
+
+| Check | Pass condition |
+|---|---|
+| trim codes | each within one code of the best code, computed from the weights with the lower cells' trims as found |
+| calibration time | cal_done within 64 cycles of release |
+| hold | trims and cal_done unchanged over the coded cycles after calibration |
+| code path | bits equal D and ROW is within 0.05 LSB of the weights' sum, in reset and after calibration |
+| restart | a reset at a random point of the search restores the reset state at once, and the search then ends with the same trims in the same number of cycles |
+
+flow/flow.py runs the kit's stock OpenROAD flow on lc_cal at 1 MHz in build/flow (or the run
+folder), repairs against the kit's slow and fast libraries, runs the kit's KLayout DRC on the
+routed GDS, and times the routed netlist with its extracted parasitics in OpenSTA, one corner at a
+time, with the 5 % derate of flow/lc_cal.sdc. It prints flow.route_violations (detailed-route
+violations plus DRC errors) and the worst setup or hold slack at each corner. The SDC holds bits,
+cal and rnd for the switch drivers' hold time, which the driver bench prints as driver.hold_ns,
+because the deck's bridges add a delay that the silicon does not have. The DRC leaves out the
+kit's density rules, which hold over the whole chip and its fill. Run alone on the routed GDS,
+they fail nine global minimum densities, since the block's core holds standard cells and fillers
+but no metal fill.
+
+## Model
+
+The behavioural model (model/lc_channel.sv) is real-number SystemVerilog around the unchanged
+trim logic, run in Icarus. ROW is VREF plus the rise of every source that is switched on. Each
+cell has its own weight, each trim source its own step, and the calibration unit and the
+rounding source their own weights. A trim source feeds its cell's tail node, so its step adds to
+ROW only while its cell is on. Codes, cal and rnd reach the sources through a latch that is
+transparent while the clock is low, as the switch drivers are, and the trims are static. ROW
+follows its settled value after a transport lag and then with one time constant. The comparator
+holds ROW when az falls (phase A) and decides at the rising edge of strobe (phase B), with an
+offset and a Gaussian decision noise from a seeded draw. It reports 1 when ROW was lower in
+phase A than in phase B, which is when lc_cal keeps the trial bit.
+
+| Parameter | Unit | Source |
+|---|---|---|
+| cell_weight_0 to 7, trim_step_5_0 to 7_3, calibration_weight, rounding_weight | V | SUM current at DC with each source of the array on alone and SUM and DUMP held at 0.5 V (benches/model_weights.sp), scaled so that the cells at mid trim give the full-scale rise of the step |
+| vref | V | ROW at code 0 before the step |
+| lag, tau | s | first-order fit between 30 % and 0.3 % of the remaining step of ROW from code 0 to 255 (benches/model_step.sp) |
+| comparator_offset | V | model/comparator.txt, the worst residual offset of the comparator bench |
+| comparator_noise | V rms | model/comparator.txt, the .noise estimate of one decision over 3 |
+| seed | | the sample's seed, 1 for a run without mismatch |
+
+The command bench `model` (python/lerpcurrent/model.py) runs both decks at the corner and sample
+on the extracted array with the schematic bias, TIA, DUMP follower and drivers, writes
+parameters.txt to its run folder, and runs model/lc_channel_bench.sv. The bench ramps the
+untrimmed codes in reset, calibrates, ramps the trimmed codes 0 to 255 (ramp.txt) and plays a
+sine of 33 cycles in 16384 samples at 1 MS/s (sine.txt). It prints the end-point INL of the
+trimmed ramp, the worst major-carry DNL after calibration and the SFDR of the sine. The planted
+fault lost_unit takes one unit out of cell 3 in the array's generator, and model_carry must fail.
+
+The agreement bench `agree` (benches/agree.sp) runs the top deck's own instance lines, which
+both decks include from benches/top_circuit.inc, so that every sample draws the same mismatch.
+Its trim logic runs in a wrapper (benches/lc_cal_agree_cosim.sv) that, after the trimmed
+carries, forces one state a cycle: all sources off, each top cell alone at trim code 0 and with
+each trim bit alone, then the calibration unit and the rounding source alone. The post script
+(python/lerpcurrent/agree.py) builds the model's parameters from these levels and from the
+trimmed carries, runs the model without noise or offset, and compares the major-carry DNL of
+both before and after trim. agree_draw checks that the top cells' weights read from the untrimmed
+carries and rebuilt from the forced states agree, which shows that both come from one draw.
+
 ## Layout
 
 The current-cell array is drawn by layout/lc_array.py with KLayout's Python module from the same
@@ -113,8 +195,9 @@ spacing rules. The other blocks are not drawn yet and are simulated as schematic
 ## Tools and commands
 
 The project needs ngspice 45 with the kit's OSDI models, Icarus Verilog, Python 3 with NumPy,
-pytest and KLayout's Python module (the klayout package), Matplotlib for `make mismatch`, the IHP
-SG13G2 PDK under PDK_ROOT, and
+pytest and KLayout's Python module (the klayout package), Matplotlib for `make mismatch` and
+`make figures`, the IHP SG13G2 PDK under PDK_ROOT, the OpenROAD flow scripts under FLOW_HOME with
+OpenROAD, Yosys and KLayout, and
 `signoff`, the sign-off command of this workplace, which runs Magic and netgen for the array's
 extraction and LVS. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not
 met yet, and parts not built yet, are listed in signoff/pending with their figures and reasons,
@@ -126,6 +209,10 @@ and a run whose only failures are listed there ends SIGNOFF OPEN.
 | `make check` | the tests, as CI runs them: builds the array netlist, the stimulus, the drift deck, the logic's simulation model and the array's GDS, checks that the generated files equal their committed copies, runs pytest, runs `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml and prints signoff/pending |
 | `make layout` | draws the array into build/gds/lc_array.gds |
 | `make plot` | renders the drawn array to doc/lc_array.png |
+| `make model` | the real-number model at typical with two mismatch samples |
+| `make logic` | the trim logic's reset test and self-checking bench in Icarus |
+| `make flow` | the trim logic through the kit's stock OpenROAD flow, with its DRC and timing at the slow and fast corners |
+| `make figures` | writes the datasheet's plots into doc/ from the sign-off run in build/signoff and the mismatch runs in build/mismatch, and fails naming any source that is missing |
 | `make crossings` | runs each block's shortest bench at four crossings of process, supply, temperature and passives and writes doc/crossings.md, outside CI |
 | `make mismatch` | runs the drift bench's trim search over 100 mismatch samples a corner and writes doc/mismatch.md with its histogram, outside CI |
 
@@ -143,9 +230,12 @@ minutes, as signoff/pending records.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the array's generator |
 | layout/ | the array's layout script, its plot and the own rule script |
-| benches/ | ngspice decks, the stimulus and drift-deck generators, the crossings script and the logic's co-simulation wrapper |
+| benches/ | ngspice decks, the stimulus, drift, model and agreement deck generators, the crossings script and the logic's co-simulation wrappers |
 | rtl/ | the trim logic |
-| python/lerpcurrent/ | measurements run after the decks, and the mismatch target |
+| model/ | the real-number model, its testbench and the comparator's parameters |
+| tb/ | the trim logic's reset test and self-checking bench |
+| flow/ | the stock flow's script, configuration and constraints for the trim logic |
+| python/lerpcurrent/ | measurements run after the decks, the model, logic and agreement benches, the mismatch target and the datasheet's plots |
 | tests/ | pytest cases, their inputs under tests/cases/ and the planted faults under tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, mismatch and the layout plot |
+| doc/ | datasheet, design review, design failures, crossings, mismatch, the layout plot and the datasheet's plots |

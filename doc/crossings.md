@@ -15,30 +15,30 @@ Each block's shortest bench was run once by `make crossings` on the schematic wi
 |---|---|---|---|---|---|---|
 | tia_pm | tia_loop.pm_deg | at least 55 deg | 77.25 | 64.7 | 66.63 | 76.35 |
 | preamp_pm | preamp_loop.pm_deg | at least 55 deg | 85.96 | 86.8 | 84.89 | 87.78 |
-| driver_cascode | driver.vcasc_min_v | at least 0.3 V | 0.4502 | 0.4787 | 0.4779 | 0.4769 |
-| driver_crossover | driver.cross7_ratio | at least 0.85 | 0.9997 | 0.9999 | 0.9999 | 0.9999 |
+| driver_cascode | driver.vcasc_min_v | at least 0.3 V | 0.4503 | 0.479 | 0.4781 | 0.4769 |
+| driver_crossover | driver.cross7_ratio | at least 0.85 | 0.9998 | 0.9999 | 0.9998 | 0.9999 |
 | comp_offset | comp.offset_mv | at most 0.07 mV | 0.01269 | 0.002919 | 0.008782 | 0.006825 |
-| startup_vbn | startup.bias_settle_us | at most 8 us | 3.855 | 5.383 | 3.357 | 3.717 |
-| dump_pm | tia_loop.dump_pm_deg | at least 55 deg | 75.97 | 63.54 | 65.24 | 74.2 |
-| ota_headroom | operating_point.ota_headroom_v | at least 0.05 V | 0.07464 | 0.1699 | 0.08474 | 0.1665 |
-| bias_headroom | operating_point.bias_headroom_v | at least 0.05 V | 0.08115 | 0.2849 | 0.209 | 0.314 |
-| tia_dc_gain | operating_point.tia_dc_gain_db | at least 68 dB | 73.51 | 73.82 | 77.75 | 74.97 |
-| bias_pm | bias_loop.pm_deg | at least 55 deg | 65.68 | 74.94 | 73.17 | 65.92 |
-| top_weights | array.weight_error_lsb | at most 0.35 LSB | 0.07584 | 0.08639 | 0.03439 | 0.09735 |
-| trim_steps | array.trim_step_error_pct | at most 5 % | 2.723 | 0.494 | 2.215 | 0.6663 |
-| trim_gap | array.trim_gap_lsb | at most 0.22 LSB | 0.199 | 0.2029 | 0.1992 | 0.2018 |
+| startup_vbn | startup.bias_settle_us | at most 8 us | 3.702 | 6.179 | 3.69 | 4.187 |
+| dump_pm | tia_loop.dump_pm_deg | at least 55 deg | 76.02 | 63.35 | 65.07 | 74.02 |
+| ota_headroom | operating_point.ota_headroom_v | at least 0.05 V | 0.07465 | 0.17 | 0.08475 | 0.1665 |
+| bias_headroom | operating_point.bias_headroom_v | at least 0.05 V | 0.08113 | 0.2851 | 0.209 | 0.3141 |
+| tia_dc_gain | operating_point.tia_dc_gain_db | at least 68 dB | 73.51 | 73.83 | 77.75 | 74.97 |
+| bias_pm | bias_loop.pm_deg | at least 55 deg | 73.44 | 80.22 | 79 | 73.49 |
+| top_weights | array.weight_error_lsb | at most 0.35 LSB | 0.03392 | 0.07694 | 0.0517 | 0.2228 |
+| trim_steps | array.trim_step_error_pct | at most 5 % | 2.758 | 0.551 | 2.213 | 0.7606 |
+| trim_gap | array.trim_gap_lsb | at most 0.22 LSB | 0.1989 | 0.2029 | 0.1992 | 0.2016 |
 
 CPU time of each run in seconds:
 
 | Bench | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
-| startup | 28 | 28 | 29 | 28 |
-| tia_loop | 203 | 219 | 202 | 362 |
+| startup | 36 | 35 | 35 | 35 |
+| tia_loop | 307 | 211 | 288 | 853 |
 | preamp_loop | 2 | 2 | 2 | 2 |
-| comp | 88 | 88 | 90 | 86 |
-| driver | 51 | 56 | 55 | 68 |
-| array | 69 | 125 | 64 | 263 |
-| operating_point | 57 | 44 | 43 | 96 |
-| bias_loop | 28 | 20 | 18 | 39 |
+| comp | 84 | 82 | 83 | 84 |
+| driver | 118 | 116 | 122 | 122 |
+| array | 111 | 81 | 92 | 288 |
+| operating_point | 89 | 64 | 53 | 125 |
+| bias_loop | 38 | 30 | 27 | 41 |
 
 Every row was met at every crossing.

@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Every figure here comes
-from ngspice runs of the schematic, since no layout is drawn yet.
+Each entry is a failure met while designing, with its cause and the fix. The early entries come
+from ngspice runs of the schematic, before the array was drawn.
 
 ## Bias line slow to settle after the supply ramp
 
@@ -265,3 +265,49 @@ calibration unit alone at its centre and eight dummy stacks in its outermost slo
 gate area on vbn moves the bias settling after the supply ramp from 5.38 to 6.56 us at ff and the
 bias regulator's phase margin from 65.7 to 73.5 degrees at ss (startup and bias_loop benches,
 extracted array). The array's device count grows from 939 to 1242 in the schematic.
+
+## Raw codes applied a cycle early once bits followed D in reset
+
+Once lc_cal's outputs were gated by reset, so that they are known with no clock edge, bits
+followed D straight through while reset is asserted. The top deck changed its raw-carry codes on
+falling clock edges, where the drivers' latches open, so each code would have reached the switches
+a cycle before the window that reads it. The top deck now changes its codes in reset on rising
+edges, and the measurement reads each code halfway between the rising and the falling edge, where
+it is stable on both paths. The whole channel at typical gave the same raw and calibrated carries
+as before the change to within 1e-5 LSB.
+
+## Agreement run read trim states that had not settled
+
+The first agreement run forced its trim states on the rising clock edge, inside the reading window
+of the state before, and the static trim switches take about 0.5 us to settle. The wrapper now
+changes the forced states on the falling edge, as the drivers apply codes.
+
+## Weights deck stalled with the TIA in its loop
+
+The model's first DC weights deck held the TIA in the loop and crawled through gmin and source
+stepping at ff sample 1. It now holds SUM and DUMP at 0.5 V, as the drift deck does, and scales the
+source currents by the full-scale rise of the step run.
+
+## Model against transistors after trim
+
+The agreement bench compares the model and the transistors on one mismatch draw. Before trim
+their carries differ by 0.050 LSB at tt. Codes reached by a large upward step read above the sum
+of their cells, by 0.055 LSB at code 127 in sample 1, a slow settling tail that the model's single
+time constant lacks. After trim the difference is one trim step wherever a decision lies near a
+tie, since a flipped decision moves a carry by 0.2 LSB.
+
+| Attempt | Comparator offset of the model | Sample 1 | Sample 2 |
+|---|---|---|---|
+| 1 | the comparator bench's worst, 0.0224 mV, taken positive | 0.181 LSB | 0.184 LSB |
+| 2 | none | 0.181 LSB | 0.050 LSB |
+| 3 | the comparator bench's worst, taken negative | 0.190 LSB | 0.050 LSB |
+
+Figures are from two tt samples of the agree bench on the tree of the design commit (extracted
+array), recomputed from the same run folders. The transistors' own ROW at each az fall and strobe
+shows why no choice of offset serves both. In sample 1 they kept the last trial bit of cell 6
+although ROW was 0.011 LSB lower in phase B than in phase A, and in sample 2 they dropped the first
+trial bit of cell 5 although ROW was 0.001 LSB higher in phase B. Both decisions were taken by the
+residual offset of that draw's comparator, which has opposite signs in the two draws and which the
+run does not expose. The transistors' ROW differences at the decision instants also differ from
+the model's static levels by 0.005 to 0.06 LSB, most for cell 7. The agreement runs without offset,
+and model_agree stays unmet in signoff/pending.

@@ -1,0 +1,248 @@
+# lerpcurrent datasheet
+
+lerpcurrent is one channel of an 8-bit current-steering DAC for a row of an analog matrix-vector
+tile, built on IHP SG13G2 with sg13_lv devices for a supply of 1.08 to 1.32 V and 0 to 70 C. Binary
+cells of 40 nA units are steered into the summing node of a transimpedance amplifier, whose output
+drives one crossbar row from 0.5 V at code 0 to 0.85 V at code 255. The three most significant cells
+carry 4-bit trims of 0.2 LSB steps, which the channel sets itself after every reset by comparing
+each top cell with the cells below it. The switch drivers are gated-D latches whose outputs rise
+fast and fall slowly, so that one switch of a pair is on before its partner turns off and every
+cascode stays in saturation.
+
+```
+ IREF ─► lc_bias ──vbn,vcas──► lc_array (250 units, 3 half units, 12 trim sources, rounding source)
+                 ──bias────►          │ switch pairs          │ trim switches (static)
+ CLK,RST_N,D[7:0] ─► lc_cal ─code,cal,rnd─► lc_driver x10 ─►  │
+                     (SystemVerilog) ─trims─────────────────────┘
+                        ▲ comp          SUM ─► lc_tia (lc_ota, Rf, Cf) ─► ROW ─► row load
+                        └── lc_comp (auto-zeroed preamp, StrongARM) ◄── ROW
+                                        DUMP ◄─ lc_dump (lc_ota follower of VREF)
+```
+
+| Block | Function |
+|---|---|
+| lc_bias | Regulated cascode bias of the unit array from IREF, with a start-up booster and the bias currents of the amplifiers and the comparator |
+| lc_array | 250 unit sources with their cascodes and NMOS switch pairs, the half-unit, trim, calibration and rounding sources, drawn in layout |
+| lc_driver | Gated-D latch switch driver with a high crossover, one per cell and one each for the calibration and rounding sources |
+| lc_tia | Two-stage Miller OTA (lc_ota) with a 34.3 kOhm rppd feedback resistor and 1 pF in parallel |
+| lc_dump | lc_ota as a follower of VREF that takes the off-side currents on DUMP |
+| lc_comp | Two auto-zeroed preamplifier stages, a StrongARM latch and an SR latch |
+| lc_cal | Input register, code multiplexer, trim registers and calibration sequencer in SystemVerilog |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDDA | supply | analog supply |
+| VDDD | supply | driver and logic supply, at the same voltage as VDDA |
+| VSS | supply | ground |
+| IREF | in | 1 uA reference current, sunk by the channel |
+| VREF | in | 0.5 V summing-node reference, no DC current |
+| CLK | in | 1 MHz clock |
+| RST_N | in | reset, active low, calibration starts on its release |
+| D7 to D0 | in | input code, registered on the rising clock edge |
+| ROW | out | row voltage, 0.5 V plus 1.372 mV per code step at nominal rppd |
+| CAL_DONE | out | high from the end of calibration until the next reset |
+
+ROW is specified into one crossbar row, 2 pF of cap_cmim to ground through 1 kOhm of rppd with no DC
+path.
+
+## Operation
+
+### Power-up
+
+RST_N must be held low while the supplies ramp and for at least 8 us afterwards, which is the time
+the bias needs to bring vbn and vcas within 0.1 percent of their final values (startup_vbn below).
+The testbenches apply IREF, VREF and CLK from the start of the supply ramp.
+
+### Calibration
+
+Calibration starts when RST_N is released and needs no host action. The comparator auto-zeroes for
+8 cycles while the bias settles, then cells 5, 6 and 7 are trimmed in that order, each by a 4-bit
+successive approximation that starts with the most significant trim bit. Each trial takes four
+cycles. For two cycles the top cell is on alone with its trial trim while the comparator
+auto-zeroes on ROW. For the other two the cells below it, the calibration unit and a 0.1 LSB
+rounding source are on instead, and at the end of the fourth the latch decides whether the trial
+bit is kept. The bit is kept when ROW was lower with the top cell alone. CAL_DONE rises 56 cycles
+after reset release, the comparator is unbiased, and the trims hold until the next reset. D is
+ignored during calibration, and ROW follows the trial codes.
+
+### Normal conversion
+
+After CAL_DONE has risen, D is registered on each rising edge of CLK, the drivers pass it to the
+switches on the following falling edge, and ROW settles within that half period. Off-side cell
+currents flow into DUMP, which lc_dump holds at VREF, so a switch pair in its crossover connects its
+cell to DUMP and SUM but never connects ROW to SUM.
+
+### Reset
+
+While RST_N is low the trims sit at mid code (8), the code on D reaches ROW, CAL_DONE is low, and
+the comparator is biased and auto-zeroes on ROW. The untrimmed transfer can be read in this state.
+Asserting RST_N at any time discards the trims, and its release starts a new calibration.
+
+## Electrical characteristics
+
+Each figure is given at the three corners of the sign-off configuration.
+
+| Corner | MOS | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss | slow | 1.08 V | 0 C | worst case |
+| ff | fast | 1.32 V | 70 C | best case |
+
+A row that names a supply or temperature holds it at every corner with the corner's process and
+passives. The Source column says how the circuit was simulated. Extracted array means lc_array as
+extracted from its drawn layout, with every other block as a schematic with estimated wire loads and
+the trim logic in Icarus through d_cosim where the row needs it. Schematic means a bench without the
+array. The Trim column gives the trims in effect, where raw is mid code as in reset. Rows over
+mismatch give the worst of six fixed-seed samples at the corner. The Run column refers to the runs
+below.
+
+| Run | What ran |
+|---|---|
+| sign-off | the clean-clone sign-off run at commit 78b1541 (`.ci/run`, which runs `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml) |
+| mismatch | `make mismatch` at commit e20bb5e, 100 samples a corner, recorded in Major-carry DNL and trim codes over mismatch (doc/mismatch.md) |
+| loop | `signoff sim` of the tia_loop bench alone at tt, at commit 94e91ed with the bench's loop-gain table added |
+| final | the sign-off run that includes the model, not yet run |
+
+### Transfer and linearity
+
+| Figure | Limit | tt | ss | ff | Source | Trim | Run |
+|---|---|---|---|---|---|---|---|
+| ROW at code 0 | none | 0.5006 V | 0.5005 V | 0.5008 V | extracted array | calibrated | sign-off |
+| ROW at code 255 (function_fs) | 0.84 to 0.86 V at tt | 0.852 V | 0.882 V | 0.822 V | extracted array | calibrated | sign-off |
+| LSB | none | 1.378 mV | 1.495 mV | 1.258 mV | extracted array | calibrated | sign-off |
+| Major-carry DNL without mismatch (function_cal) | at most 0.5 LSB | 0.086 LSB | 0.079 LSB | 0.084 LSB | extracted array | calibrated | sign-off |
+| Major-carry DNL over mismatch (dnl_cal) | at most 0.5 LSB | 0.115 LSB | 0.106 LSB | 0.150 LSB | extracted array | calibrated | sign-off |
+| Major-carry DNL over mismatch (dnl_raw) | reported | 0.522 LSB | 0.483 LSB | 0.490 LSB | extracted array | raw | sign-off |
+| Major-carry DNL at 70 C over mismatch, trims found at 0 C (drift) | at most 0.5 LSB | 0.122 LSB | 0.096 LSB | 0.197 LSB | extracted array, DC source currents | calibrated | sign-off |
+| Major-carry DNL (model) | at most 0.5 LSB | not yet run | not yet run | not yet run | model | calibrated | final |
+| Full-ramp INL (model_inl, stretch) | at most 0.5 LSB | not yet run | not yet run | not yet run | model | calibrated | final |
+| SFDR of a 2 kHz sine at 1 MS/s (model_sfdr, stretch) | at least 48 dB | not yet run | not yet run | not yet run | model | calibrated | final |
+| Model against transistors, major-carry DNL (model_agree) | at most 0.15 LSB at tt | not yet run | | | model and extracted array | raw and calibrated | final |
+
+Full scale follows the absolute value of the rppd feedback resistor, which moves by 10 percent at
+the slow and fast corners, so its limit holds at tt alone. DNL is taken against the LSB of the same
+run, (ROW(255) - ROW(0)) / 255, and major-carry DNL is the worst magnitude over the carries from
+codes 1, 3, 7, 15, 31, 63 and 127. The drift row replays the calibration's search on the source
+currents of the array at 0 C and reads the carries at 70 C, with the comparator and the TIA left
+out. Over 100 samples a corner in the mismatch run the trimmed carries read at 70 C stay within
+0.251 LSB.
+
+### Calibration
+
+| Figure | Limit | tt | ss | ff | Source | Trim | Run |
+|---|---|---|---|---|---|---|---|
+| Reset release to CAL_DONE (cal_time) | at most 64 cycles | 56 | 56 | 56 | extracted array, logic in Icarus | during calibration | sign-off |
+| Residual comparator offset over mismatch (comp_offset) | at most 0.07 mV | 0.0146 mV | 0.0224 mV | 0.0127 mV | schematic | none | sign-off |
+| Noise of one trim decision at 3 sigma (cal_noise) | at most 0.17 LSB | 0.596 LSB | 0.559 LSB | 0.661 LSB | estimate from .noise, extracted array | raw | sign-off |
+| Weight error of cells 5 to 7 (top_weights) | at most 0.35 LSB | 0.111 LSB | 0.034 LSB | 0.074 LSB | extracted array | raw | sign-off |
+| Trim step error (trim_steps) | at most 5 % | 1.4 % | 2.8 % | 0.5 % | extracted array | each trim bit alone | sign-off |
+| Widest gap between trim codes (trim_gap) | at most 0.22 LSB | 0.199 LSB | 0.199 LSB | 0.203 LSB | extracted array | every trim code | sign-off |
+
+The decision noise misses its limit at every corner and stays printed as unmet. ngspice devices are
+silent in transient, so the figure is an estimate from two .noise analyses of the comparator's
+phases, and the calibrated DNL rows above do not contain it. The attempts to reduce it are listed
+in the Design review.
+
+### Dynamics
+
+| Figure | Limit | tt | ss | ff | Source | Trim | Run |
+|---|---|---|---|---|---|---|---|
+| 127 to 128 step to 0.5 LSB at 1.08 V and 0 C (settle) | at most 800 ns | 22.5 ns | 31.3 ns | 52.3 ns | extracted array | raw | sign-off |
+| 127 to 128 step to 0.1 LSB (settle_fine) | at most 250 ns | 133 ns | 102 ns | 128 ns | extracted array | raw | sign-off |
+| 0 to 255 step to 0.5 LSB at 1.08 V and 0 C (settle_full) | at most 800 ns | 235 ns | 313 ns | 217 ns | extracted array | raw | sign-off |
+| Net glitch impulse at 127 to 128 (glitch) | at most 200 pV s | 17.0 pV s | 73.2 pV s | 44.6 pV s | extracted array | raw | sign-off |
+| Lowest switch source node of cells 5 to 7 (driver_cascode) | at least 0.3 V | 0.477 V | 0.450 V | 0.479 V | extracted array | raw | sign-off |
+| Crossover of cell 7's switch gates over VDDD (driver_crossover) | at least 0.85 | 0.9998 | 0.9997 | 0.9994 | extracted array | raw | sign-off |
+
+Settling is timed from the falling clock edge that applies the new code. The glitch impulse is the
+integral over one clock period of ROW against an ideal step at that edge.
+
+### Stability, gain and start-up
+
+| Figure | Limit | tt | ss | ff | Source | Trim | Run |
+|---|---|---|---|---|---|---|---|
+| TIA loop phase margin, codes 0 and 255 (tia_pm) | at least 55 deg | 71.8 deg | 77.2 deg | 65.0 deg | extracted array | raw | sign-off |
+| DUMP follower phase margin (dump_pm) | at least 55 deg | 69.8 deg | 76.0 deg | 63.5 deg | extracted array | raw | sign-off |
+| Bias regulator phase margin (bias_pm) | at least 55 deg | 76.2 deg | 73.4 deg | 80.0 deg | extracted array | raw | sign-off |
+| Preamplifier phase margin in auto-zero (preamp_pm) | at least 55 deg | 86.7 deg | 86.0 deg | 87.6 deg | schematic | none | sign-off |
+| TIA loop gain at 10 Hz at 1.08 V (tia_dc_gain) | at least 68 dB | 74.5 dB | 73.5 dB | 73.8 dB | extracted array | raw | sign-off |
+| Bias settling after the supply ramp (startup_vbn) | at most 8 us | 3.04 us | 3.70 us | 6.55 us | extracted array | raw | sign-off |
+| OTA pairs and tails above saturation at 1.08 V (ota_headroom) | at least 0.05 V | 0.129 V | 0.075 V | 0.170 V | extracted array | raw | sign-off |
+| Bias regulator pair and tail above saturation at 1.08 V (bias_headroom) | at least 0.05 V | 0.188 V | 0.081 V | 0.285 V | extracted array | raw | sign-off |
+
+The phase margins of the TIA and the DUMP follower are the worse of the comparator auto-zeroing and
+holding.
+
+### Supply current
+
+| Figure | Limit | tt | ss | ff | Source | Trim | Run |
+|---|---|---|---|---|---|---|---|
+| Full scale, comparator idle (idd_fs, idd_fs_corners) | at most 45 uA | 32.8 uA | 32.0 uA | 33.3 uA | extracted array | calibrated | sign-off |
+| Calibration, comparator active (idd_cal) | at most 45 uA | 39.8 uA | 38.7 uA | 40.5 uA | extracted array, logic in Icarus | during calibration | sign-off |
+| Power of lc_cal from the stock flow | none | not yet measured | | | | | |
+
+Supply current is the sum over VDDA and VDDD. The idle figure is the mean over 0.6 us at code 255
+at the end of the top run, and the active figure the mean over the trials of cells 6 and 7. lc_cal
+runs in Icarus and draws no current in these runs, so its share comes from the stock flow's power
+report. At tt the channel without lc_cal takes 39.4 uW at full scale.
+
+## Area
+
+| Block | Area | How it was found |
+|---|---|---|
+| lc_array | 33218 um2 | drawn, from the sign-off of lc_array |
+| lc_comp | 10200 um2 | estimate |
+| lc_bias | 3600 um2 | estimate |
+| lc_dump with its lc_ota | 3000 um2 | estimate |
+| lc_tia with its lc_ota | 2100 um2 | estimate |
+| lc_driver, ten | 600 um2 | estimate |
+| standard cells of lc_top | 400 um2 | estimate |
+| lc_cal | not yet measured | stock flow |
+| channel without lc_cal | 53100 um2 | drawn array plus estimates |
+
+The blocks other than lc_array are not drawn yet. Their estimates add up the footprints of the
+devices in cells/*.sp and multiply the sum by 1.40, the ratio of the drawn array's area to the same
+sum over cells/lc_array.sp. Each MOS finger counts as its width plus 1 um by its length plus 1 um,
+each cap_cmim and rppd as its width plus 1 um by its length plus 1 um, and each standard cell at its
+size in the kit's LEF. The capacitors, which are most of lc_comp, lc_dump and lc_tia, are counted
+beside the devices, although a MIM capacitor can be placed over them.
+
+The drawn array passes DRC and matches its schematic in LVS (1242 devices and 49 ports). No N+
+area lies farther than 20 um from a substrate tie (latchup_ties) and no line is closer than its
+wide-metal space (wide_metal_space), both measured on the layout in the sign-off run.
+
+![drawn array](lc_array.png)
+
+The drawn array, rendered from build/gds/lc_array.gds by layout/plot.py.
+
+## Plots
+
+The plots are written by python/lerpcurrent/plots.py from the folders of a sign-off run and of
+`make mismatch`. Each plot's source must be present, or the script fails and names the missing file.
+
+![127 to 128 and 0 to 255 steps](steps.png)
+
+The 127 to 128 and 0 to 255 steps from the step bench of the sign-off run, at tt (1.2 V, 27 C) and
+ss (1.08 V, 0 C), extracted array with trims at mid code. The 127 to 128 step is drawn against the
+settled level of code 128 in LSB of the same run, with the 0.5 LSB band dotted, and its switching
+spike leaves the plotted range.
+
+![TIA loop gain and phase](tia_loop.png)
+
+The TIA loop gain and phase at tt from the tia_loop bench of the loop run, extracted array with
+trims at mid code, at codes 0 and 255 with the comparator auto-zeroing (az high) and holding
+(az low).
+
+![worst major-carry DNL over mismatch](mismatch_dnl.png)
+
+The worst major-carry DNL of each of 100 mismatch samples a corner from the mismatch run, before
+trim, trimmed and read at 0 C, and trimmed at 0 C and read at 70 C. The figures are from the drift
+bench's DC source currents of the extracted array with the calibration's search replayed, so the
+comparator's offset and noise and the TIA's settling are not in them. The dotted line is the
+specification's 0.5 LSB.
+
+The model's transfer curve with its INL and DNL over the full ramp (model_ramp.png) and its sine
+spectrum (model_spectrum.png) are plotted from the model bench's ramp and sine records, which are
+not yet run, so these two plots are not made yet.
