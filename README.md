@@ -23,12 +23,12 @@ crossover connects its cell to DUMP and SUM but never ROW to SUM.
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` at commit e20bb5e, whose `make check` runs
+Figures are from the clean-clone run of `.ci/run` at commit 0d777d3, whose `make check` runs
 `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. The array is simulated as
 extracted from its drawn layout, the other blocks as schematic transistors with estimated wire
 loads, and the trim logic in Icarus through d_cosim. Mismatch rows give the worst of six fixed-seed
-samples at each of tt, ss and ff. The last column says whether the row's bench holds the extracted
-array.
+samples at each of tt, ss and ff, and the model's rows the worst of four. The last column says
+whether the row's bench holds the extracted array.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -58,13 +58,25 @@ array.
 | drift, carries at 70 C with trims found at 0 C | at most 0.5 LSB | 0.197 LSB | ff sample 3 | extracted array |
 | drift_superposition, source currents against their sum | at most 0.02 LSB | 0.0017 LSB | tt sample 2 | extracted array |
 | cal_noise, noise of one trim decision at 3 sigma | at most 0.17 LSB | 0.661 LSB, unmet | ff | estimate from .noise, extracted array |
+| model_carry, major-carry DNL after the model's calibration with offset and noise | at most 0.5 LSB | 0.456 LSB | ff sample 1 of 12 runs | model on the extracted array |
+| model_inl, full-ramp INL after calibration | stretch, at most 0.5 LSB | 0.291 LSB | ff sample 1 of 12 runs | model on the extracted array |
+| model_sfdr, SFDR of a 2.01 kHz sine at 1 MS/s | stretch, at least 48 dB | 64.0 dB | ss sample 4 of 12 runs | model on the extracted array |
+| model_agree, model against transistors on one draw | at most 0.15 LSB | 0.181 LSB, unmet | tt sample 1 of 3 runs | model and extracted array |
+| agree_draw, top cells' weights read two ways in one run | at most 0.05 LSB | 0.0082 LSB | tt sample 2 of 3 runs | extracted array |
+| logic_bench, failed checks of the logic bench | 0 | 0 | Icarus | RTL and model |
+| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| flow_violations, route and DRC violations of lc_cal | 0 | 0 | stock flow | routed |
+| flow_slack_slow, worst slack at the slow corner | at least 0 ns | 0.315 ns | slow library, 5 % derate | routed |
+| flow_slack_fast, worst slack at the fast corner | at least 0 ns | 0.132 ns | fast library, 5 % derate | routed |
 | latchup_ties, N+ farther than 20 um from a tie (LU.b) | 0 | 0 | drawn array | layout |
 | wide_metal_space, wide-metal spacing violations | 0 | 0 | drawn array | layout |
 | top_weights, weight error of cells 5 to 7 at mid trim | at most 0.35 LSB | 0.111 LSB | tt | extracted array |
 | trim_steps, trim step error | at most 5 % | 2.8 % | ss | extracted array |
 | trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.203 LSB | ff | extracted array |
 
-The array passes DRC and LVS in signoff/lc_array.toml, and both planted faults are caught. Over
+The array passes DRC and LVS in signoff/lc_array.toml, and all four planted faults are caught
+(unit_wrong_cell by LVS, low_crossover by driver_crossover, lost_unit by model_carry and lsb_first
+by logic_bench). Over
 100 mismatch samples at each of tt, ss and ff, `make mismatch` keeps mean ± 3 sigma of every trim
 code inside codes 1 to 14 (doc/mismatch.md). The noise estimate, the model's agreement with the
 transistors and CI's cost are unmet and listed in signoff/pending with their figures and causes.
@@ -219,10 +231,14 @@ and a run whose only failures are listed there ends SIGNOFF OPEN.
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own wall and
 CPU time.
 
-The clean-clone run at commit e20bb5e took 75.1 minutes of wall time and 517 CPU-minutes on 8
-cores. Its 21 top runs took about 401 of those minutes, 19 CPU-minutes each, and the nominal top
-run at tt, which `make channel` runs, took 17.5 of them. This is over CI's budget of about 30
-minutes, as signoff/pending records.
+The clean-clone run at commit 0d777d3 took 97.6 minutes of wall time and 623 CPU-minutes on 8
+cores. In that run the nominal top run at tt, which `make channel` runs, took 17.8 minutes of
+wall time, each agreement run (a top run with 15 us more) about 22 minutes, and each model run
+about a minute. The 21 top runs and the three agreement runs take most of CI's time. This is over CI's budget of about
+30 minutes, as signoff/pending records.
+
+doc/crossings.md was written by `make crossings` on the tree of commit 0d777d3, before it was
+committed, and every row was met at every crossing.
 
 ## Layout of the repository
 

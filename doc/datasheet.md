@@ -76,9 +76,12 @@ cell to DUMP and SUM but never connects ROW to SUM.
 
 ### Reset
 
-While RST_N is low the trims sit at mid code (8), the code on D reaches ROW, CAL_DONE is low, and
-the comparator is biased and auto-zeroes on ROW. The untrimmed transfer can be read in this state.
-Asserting RST_N at any time discards the trims, and its release starts a new calibration.
+While RST_N is low the trims sit at mid code (8), CAL_DONE is low, and the comparator is biased
+and auto-zeroes on ROW. Every output of lc_cal takes its reset value as soon as RST_N is low, with no
+clock edge needed. D bypasses the input register and reaches the switch drivers directly, which pass
+it on the next falling clock edge, so a code set up on the rising edge reaches ROW half a period
+later. The untrimmed transfer can be read in this state. Asserting RST_N at any time discards the
+trims, and its release starts a new calibration from code 0.
 
 ## Electrical characteristics
 
@@ -95,15 +98,15 @@ passives. The Source column says how the circuit was simulated. Extracted array 
 extracted from its drawn layout, with every other block as a schematic with estimated wire loads and
 the trim logic in Icarus through d_cosim where the row needs it. Schematic means a bench without the
 array. The Trim column gives the trims in effect, where raw is mid code as in reset. Rows over
-mismatch give the worst of six fixed-seed samples at the corner. The Run column refers to the runs
-below.
+mismatch give the worst of six fixed-seed samples at the corner, and the model's rows the worst of
+four. Model means the real-number model of model/lc_channel.sv in Icarus, with its weights and
+settling from DC and step runs of the extracted array at the corner and sample. The Run column
+refers to the runs below.
 
 | Run | What ran |
 |---|---|
-| sign-off | the clean-clone sign-off run at commit 78b1541 (`.ci/run`, which runs `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml) |
+| sign-off | the clean-clone sign-off run at commit 0d777d3 (`.ci/run`, which runs `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml) |
 | mismatch | `make mismatch` at commit e20bb5e, 100 samples a corner, recorded in Major-carry DNL and trim codes over mismatch (doc/mismatch.md) |
-| loop | `signoff sim` of the tia_loop bench alone at tt, at commit 94e91ed with the bench's loop-gain table added |
-| final | the sign-off run that includes the model, not yet run |
 
 ### Transfer and linearity
 
@@ -116,10 +119,11 @@ below.
 | Major-carry DNL over mismatch (dnl_cal) | at most 0.5 LSB | 0.115 LSB | 0.106 LSB | 0.150 LSB | extracted array | calibrated | sign-off |
 | Major-carry DNL over mismatch (dnl_raw) | reported | 0.522 LSB | 0.483 LSB | 0.490 LSB | extracted array | raw | sign-off |
 | Major-carry DNL at 70 C over mismatch, trims found at 0 C (drift) | at most 0.5 LSB | 0.122 LSB | 0.096 LSB | 0.197 LSB | extracted array, DC source currents | calibrated | sign-off |
-| Major-carry DNL (model) | at most 0.5 LSB | not yet run | not yet run | not yet run | model | calibrated | final |
-| Full-ramp INL (model_inl, stretch) | at most 0.5 LSB | not yet run | not yet run | not yet run | model | calibrated | final |
-| SFDR of a 2 kHz sine at 1 MS/s (model_sfdr, stretch) | at least 48 dB | not yet run | not yet run | not yet run | model | calibrated | final |
-| Model against transistors, major-carry DNL (model_agree) | at most 0.15 LSB at tt | not yet run | | | model and extracted array | raw and calibrated | final |
+| Major-carry DNL over mismatch, with comparator offset and noise (model_carry) | at most 0.5 LSB | 0.429 LSB | 0.399 LSB | 0.456 LSB | model | calibrated | sign-off |
+| Full-ramp INL over mismatch (model_inl, stretch) | at most 0.5 LSB | 0.276 LSB | 0.208 LSB | 0.291 LSB | model | calibrated | sign-off |
+| SFDR of a 2.01 kHz sine at 1 MS/s over mismatch (model_sfdr, stretch) | at least 48 dB | 66.0 dB | 64.0 dB | 65.0 dB | model | calibrated | sign-off |
+| Model against transistors, worst major-carry DNL difference (model_agree) | at most 0.15 LSB at tt | 0.181 LSB, unmet | | | model and extracted array | raw and calibrated | sign-off |
+| Top cells' weights from the raw carries against the forced trim states (agree_draw) | at most 0.05 LSB at tt | 0.0082 LSB | | | extracted array | raw and each trim bit alone | sign-off |
 
 Full scale follows the absolute value of the rppd feedback resistor, which moves by 10 percent at
 the slow and fast corners, so its limit holds at tt alone. DNL is taken against the LSB of the same
@@ -128,6 +132,14 @@ codes 1, 3, 7, 15, 31, 63 and 127. The drift row replays the calibration's searc
 currents of the array at 0 C and reads the carries at 70 C, with the comparator and the TIA left
 out. Over 100 samples a corner in the mismatch run the trimmed carries read at 70 C stay within
 0.251 LSB.
+
+The model's carry DNL holds the comparator's worst residual offset and its decision noise of 0.2
+LSB rms from the noise estimate, so one wrong decision moves a carry by a 0.2 LSB trim step. The
+sine has 33 cycles in 16384 samples. The agreement compares the model and the transistors on one
+mismatch draw at tt, three samples of 0.181, 0.050 and 0.161 LSB. Before trim they differ by at
+most 0.050 LSB. After trim the model ends one trim step from the transistors where a decision lies
+within a few hundredths of an LSB of a tie and the draw's own comparator offset decides it, which
+the model does not hold. The row stays unmet.
 
 ### Calibration
 
@@ -153,7 +165,7 @@ in the Design review.
 | 127 to 128 step to 0.1 LSB (settle_fine) | at most 250 ns | 133 ns | 102 ns | 128 ns | extracted array | raw | sign-off |
 | 0 to 255 step to 0.5 LSB at 1.08 V and 0 C (settle_full) | at most 800 ns | 235 ns | 313 ns | 217 ns | extracted array | raw | sign-off |
 | Net glitch impulse at 127 to 128 (glitch) | at most 200 pV s | 17.0 pV s | 73.2 pV s | 44.6 pV s | extracted array | raw | sign-off |
-| Lowest switch source node of cells 5 to 7 (driver_cascode) | at least 0.3 V | 0.477 V | 0.450 V | 0.479 V | extracted array | raw | sign-off |
+| Lowest switch source node of cells 5 to 7 (driver_cascode) | at least 0.3 V | 0.478 V | 0.450 V | 0.479 V | extracted array | raw | sign-off |
 | Crossover of cell 7's switch gates over VDDD (driver_crossover) | at least 0.85 | 0.9998 | 0.9997 | 0.9994 | extracted array | raw | sign-off |
 
 Settling is timed from the falling clock edge that applies the new code. The glitch impulse is the
@@ -175,18 +187,34 @@ integral over one clock period of ROW against an ideal step at that edge.
 The phase margins of the TIA and the DUMP follower are the worse of the comparator auto-zeroing and
 holding.
 
+### Trim logic
+
+| Figure | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| Failed checks of the self-checking logic bench over 500 weight sets (logic_bench) | 0 | 0 | lc_cal in Icarus around the model | sign-off |
+| Unknown output bits after reset (logic_reset) | 0 | 0 | lc_cal in Icarus | sign-off |
+| Detailed-route violations plus kit DRC errors, density rules left out (flow_violations) | 0 | 0 | stock flow, routed | sign-off |
+| Worst setup or hold slack at the slow corner, 5 % derate (flow_slack_slow) | at least 0 | 0.315 ns | stock flow, routed | sign-off |
+| Worst setup or hold slack at the fast corner, 5 % derate (flow_slack_fast) | at least 0 | 0.132 ns | stock flow, routed | sign-off |
+| Hold time of the switch drivers after the rising clock edge (driver.hold_ns) | none | 0.30, 0.42 and 0.20 ns at tt, ss and ff | extracted array, schematic drivers | sign-off |
+
+The flow holds bits, cal and rnd for the drivers' worst hold time after the clock edge, and its
+slack is judged with one corner loaded at a time. The kit's density rules hold over a whole chip
+and its fill, and fail on the block alone.
+
 ### Supply current
 
 | Figure | Limit | tt | ss | ff | Source | Trim | Run |
 |---|---|---|---|---|---|---|---|
 | Full scale, comparator idle (idd_fs, idd_fs_corners) | at most 45 uA | 32.8 uA | 32.0 uA | 33.3 uA | extracted array | calibrated | sign-off |
 | Calibration, comparator active (idd_cal) | at most 45 uA | 39.8 uA | 38.7 uA | 40.5 uA | extracted array, logic in Icarus | during calibration | sign-off |
-| Power of lc_cal from the stock flow | none | not yet measured | | | | | |
+| Power of lc_cal, vectorless, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries | none | | 2.52 uW | 3.60 uW | stock flow, routed | | sign-off |
 
 Supply current is the sum over VDDA and VDDD. The idle figure is the mean over 0.6 us at code 255
 at the end of the top run, and the active figure the mean over the trials of cells 6 and 7. lc_cal
 runs in Icarus and draws no current in these runs, so its share comes from the stock flow's power
-report. At tt the channel without lc_cal takes 39.4 uW at full scale.
+report, with OpenSTA's default activity and the 1 MHz clock toggling every cycle. At tt the channel
+without lc_cal takes 39.4 uW at full scale, and lc_cal adds up to 2.7 uA.
 
 ## Area
 
@@ -199,8 +227,8 @@ report. At tt the channel without lc_cal takes 39.4 uW at full scale.
 | lc_tia with its lc_ota | 2100 um2 | estimate |
 | lc_driver, ten | 600 um2 | estimate |
 | standard cells of lc_top | 400 um2 | estimate |
-| lc_cal | not yet measured | stock flow |
-| channel without lc_cal | 53100 um2 | drawn array plus estimates |
+| lc_cal | 4189 um2 of cells in a core of 10778 um2 | stock flow at 30 % utilisation |
+| channel | 63900 um2 | drawn array, estimates and the flow's core |
 
 The blocks other than lc_array are not drawn yet. Their estimates add up the footprints of the
 devices in cells/*.sp and multiply the sum by 1.40, the ratio of the drawn array's area to the same
@@ -231,7 +259,7 @@ spike leaves the plotted range.
 
 ![TIA loop gain and phase](tia_loop.png)
 
-The TIA loop gain and phase at tt from the tia_loop bench of the loop run, extracted array with
+The TIA loop gain and phase at tt from the tia_loop bench of the sign-off run, extracted array with
 trims at mid code, at codes 0 and 255 with the comparator auto-zeroing (az high) and holding
 (az low).
 
@@ -243,6 +271,12 @@ bench's DC source currents of the extracted array with the calibration's search 
 comparator's offset and noise and the TIA's settling are not in them. The dotted line is the
 specification's 0.5 LSB.
 
-The model's transfer curve with its INL and DNL over the full ramp (model_ramp.png) and its sine
-spectrum (model_spectrum.png) are plotted from the model bench's ramp and sine records, which are
-not yet run, so these two plots are not made yet.
+![model transfer, INL and DNL](model_ramp.png)
+
+The calibrated transfer over the full ramp with its end-point INL and DNL, from the model bench of
+the sign-off run at tt, four mismatch samples, with the comparator's offset and decision noise.
+
+![model sine spectrum](model_spectrum.png)
+
+The spectrum of the 2.01 kHz sine at 1 MS/s, 33 cycles in 16384 samples, from the model bench of
+the sign-off run at tt sample 1, against the tone's level.

@@ -302,12 +302,13 @@ tie, since a flipped decision moves a carry by 0.2 LSB.
 | 2 | none | 0.181 LSB | 0.050 LSB |
 | 3 | the comparator bench's worst, taken negative | 0.190 LSB | 0.050 LSB |
 
-Figures are from two tt samples of the agree bench on the tree of the design commit (extracted
-array), recomputed from the same run folders. The transistors' own ROW at each az fall and strobe
+Figures are from two tt samples of the agree bench run by `signoff sim` on the tree of commit
+0d777d3 before it was committed (extracted array), recomputed from the same run folders. The transistors' own ROW at each az fall and strobe
 shows why no choice of offset serves both. In sample 1 they kept the last trial bit of cell 6
 although ROW was 0.011 LSB lower in phase B than in phase A, and in sample 2 they dropped the first
 trial bit of cell 5 although ROW was 0.001 LSB higher in phase B. Both decisions were taken by the
 residual offset of that draw's comparator, which has opposite signs in the two draws and which the
 run does not expose. The transistors' ROW differences at the decision instants also differ from
-the model's static levels by 0.005 to 0.06 LSB, most for cell 7. The agreement runs without offset,
-and model_agree stays unmet in signoff/pending.
+the model's static levels by 0.005 to 0.06 LSB, most for cell 7. The agreement runs without offset. In
+the clean-clone run at commit 0d777d3 its three samples gave 0.181, 0.050 and 0.161 LSB, the third
+with cell 7 one code from the transistors', and model_agree stays unmet in signoff/pending.
