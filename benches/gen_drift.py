@@ -13,9 +13,7 @@ TABLE = "drift.txt"
 PAIRS = ([f"q{cell}" for cell in range(8)] + ["qcal", "qrnd"]
          + [f"t{cell}{bit}" for cell in TRIMMED_CELLS for bit in range(TRIM_BITS)])
 
-FIXED_PART = """
-.include cells/lc_bias.sp
-
+CIRCUIT = """
 * supply and reference
 vdda vdda 0 {vdd}
 iref_in pref 0 1u
@@ -41,6 +39,8 @@ xarray 0 vbn vcas sum dump
 + t70 tb70 t71 tb71 t72 tb72 t73 tb73
 + lc_array
 """
+
+FIXED_PART = "\n.include cells/lc_bias.sp\n" + CIRCUIT
 
 
 def partner(gate):
