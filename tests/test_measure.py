@@ -119,6 +119,73 @@ def test_glitch_impulse_of_balanced_lobes_is_near_zero():
     assert measure.glitch_impulse(time, value, 1e-6, PERIOD, 0.6) < 0.5e-12
 
 
+# A ramp of 0.2 a unit of time, saved densely late in the window and sparsely early. The
+# window from 0.5 to 6 holds saved points at 1, 2.5 and 3 only, whose own mean is the ramp's at
+# 2, while the window's mean is the ramp's at its middle, 3.25. Mirrored, the window from 4 to
+# 9.5 holds 7, 7.5 and 9, whose mean is the ramp's at 8 against 6.75.
+RAMP_TIME = np.array([0.0, 1.0, 2.5, 3.0, 7.0, 10.0])
+
+
+@pytest.mark.parametrize("slope", [0.2, -0.2])
+@pytest.mark.parametrize("mirrored, start, end, middle", [(False, 0.5, 6.0, 3.25),
+                                                          (True, 4.0, 9.5, 6.75)])
+def test_mean_between_of_a_ramp_is_its_value_at_the_window_middle(slope, mirrored, start, end,
+                                                                   middle):
+    time = 10.0 - RAMP_TIME[::-1] if mirrored else RAMP_TIME
+    mean = measure.mean_between(time, 1.0 + slope * time, start, end)
+    assert mean == pytest.approx(1.0 + slope * middle, abs=1e-12)
+
+
+# A ramp of 1 a unit of time that steps up by 1 between the points at 2 and 3. Over the window
+# from 0.5 to 5 the interpolated signal's trapezoids are 0.375, 1.5, 3, 4.5 and 5.5, whose sum
+# 14.875 over 4.5 is 119/36. The saved points at 1 to 4 alone give 9 over 3.
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mean_between_of_a_ramp_and_step_known_answer(mirrored, sign):
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 6.0])
+    value = np.array([0.0, 1.0, 2.0, 4.0, 5.0, 7.0])
+    start, end = 0.5, 5.0
+    if mirrored:
+        time, value = 6.0 - time[::-1], value[::-1]
+        start, end = 6.0 - end, 6.0 - start
+    mean = measure.mean_between(time, sign * value, start, end)
+    assert mean == pytest.approx(sign * 119 / 36, abs=1e-12)
+
+
+def test_mean_between_reads_a_window_between_two_saved_points():
+    # the line from (0, 0) to (4, 8) has the mean 3 from 1 to 2
+    assert measure.mean_between(np.array([0.0, 4.0]), np.array([0.0, 8.0]), 1.0, 2.0) == \
+        pytest.approx(3.0, abs=1e-12)
+
+
+def test_mean_between_takes_a_window_on_the_ends_of_the_data():
+    # trapezoids of 2 and 6 over 3
+    assert measure.mean_between(np.array([0.0, 1.0, 3.0]), np.array([0.0, 4.0, 2.0]), 0.0, 3.0) \
+        == pytest.approx(8 / 3, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, end", [(-1.0, 5.0), (5.0, 11.0), (-2.0, -1.0), (11.0, 12.0),
+                                        (3.0, 3.0), (6.0, 0.5), (math.nan, 5.0),
+                                        (0.5, math.inf)])
+def test_mean_between_rejects_a_window_outside_the_data(start, end):
+    with pytest.raises(MeasurementError):
+        measure.mean_between(RAMP_TIME, 1.0 + 0.2 * RAMP_TIME, start, end)
+
+
+@pytest.mark.parametrize("time, signal", [
+    ([0.0, 1.0, 2.0], [0.5, 0.6]),
+    ([0.0, 1.0, 2.0], [0.5, math.nan, 0.6]),
+    ([0.0, math.inf, 2.0], [0.5, 0.6, 0.7]),
+    ([0.0, 2.0, 1.0], [0.5, 0.6, 0.7]),
+    ([0.0, 1.0, 1.0, 2.0], [0.5, 0.6, 0.7, 0.8]),
+    ([0.0], [0.5]),
+    ([[0.0, 1.0], [2.0, 3.0]], [[0.5, 0.6], [0.7, 0.8]]),
+])
+def test_mean_between_rejects_garbled_input(time, signal):
+    with pytest.raises(MeasurementError):
+        measure.mean_between(np.array(time), np.array(signal), 0.25, 0.75)
+
+
 def clocked_table(schedule, level, registered, settle_tau=30e-9):
     # schedule: (code, reset, done) for each clock cycle; rising edges at k + 0.5 us
     # In the top deck the pins change on the rising edge while reset is asserted.

@@ -79,10 +79,23 @@ def carry_dnl(levels):
 
 
 def mean_between(time, signal, start, end):
-    inside = (time >= start) & (time <= end)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError(f"fewer than two points between {start} and {end}")
-    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    """Mean of the linearly interpolated signal from exactly start to end."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal are not two columns of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("time or signal holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time column does not rise")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"the window from {start} to {end} is empty, reversed or not "
+                               f"inside the time column from {time[0]} to {time[-1]}")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([sample(time, signal, start)], signal[inside],
+                             [sample(time, signal, end)]))
+    return np.trapezoid(values, points) / (end - start)
 
 
 def settling_time(time, signal, edge, end, final, tolerance):
