@@ -229,7 +229,11 @@ and a run whose only failures are listed there ends SIGNOFF OPEN.
 | `make mismatch` | runs the drift bench's trim search over 100 mismatch samples a corner and writes doc/mismatch.md with its histogram, outside CI |
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own wall and
-CPU time.
+CPU time. While `make check` runs, python/lerpcurrent/cputime.py polls /proc once a second and
+places each process in a run folder by its working folder or else its SIGNOFF_DIR. CI then prints
+the CPU minutes of each bench summed over its runs, with a row for each other folder below
+build/signoff, and fails if the watcher failed or wrote no table. A process may lose up to
+one poll interval of its time, and one shorter than an interval may be missed.
 
 The clean-clone run at commit 0d777d3 took 97.6 minutes of wall time and 623 CPU-minutes on 8
 cores. In that run the nominal top run at tt, which `make channel` runs, took 17.8 minutes of
@@ -251,7 +255,7 @@ committed, and every row was met at every crossing.
 | model/ | the real-number model, its testbench and the comparator's parameters |
 | tb/ | the trim logic's reset test and self-checking bench |
 | flow/ | the stock flow's script, configuration and constraints for the trim logic |
-| python/lerpcurrent/ | measurements run after the decks, the model, logic and agreement benches, the mismatch target and the datasheet's plots |
+| python/lerpcurrent/ | measurements run after the decks, the model, logic and agreement benches, the mismatch target, the datasheet's plots and CI's CPU time watcher |
 | tests/ | pytest cases, their inputs under tests/cases/ and the planted faults under tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, mismatch, the layout plot and the datasheet's plots |
