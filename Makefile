@@ -4,7 +4,7 @@ CONFIGS := signoff/lc_array.toml $(CONFIG)
 
 GENERATED := cells/lc_array.sp benches/top_stimulus.inc benches/step_stimulus.inc \
 	benches/driver_stimulus.inc benches/comp_stimulus.inc benches/drift.sp \
-	benches/model_weights.sp benches/agree.sp benches/agree_stimulus.inc
+	benches/model_weights.sp benches/agree.sp benches/agree_stimulus.inc benches/array.sp
 
 .PHONY: all build array stimulus cosim layout plot generated test signoff channel model logic flow figures crossings mismatch check clean
 
@@ -20,6 +20,7 @@ stimulus:
 	$(PYTHON) benches/gen_drift.py benches
 	$(PYTHON) benches/gen_model.py benches
 	$(PYTHON) benches/gen_agree.py benches
+	$(PYTHON) benches/gen_array_bench.py benches
 
 layout: array
 	$(PYTHON) layout/lc_array.py

@@ -250,7 +250,7 @@ committed, and every row was met at every crossing.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the array's generator |
 | layout/ | the array's layout script, its plot and the own rule script |
-| benches/ | ngspice decks, the stimulus, drift, model and agreement deck generators, the crossings script and the logic's co-simulation wrappers |
+| benches/ | ngspice decks, the stimulus, drift, model, agreement and array deck generators, the crossings script and the logic's co-simulation wrappers |
 | rtl/ | the trim logic |
 | model/ | the real-number model, its testbench and the comparator's parameters |
 | tb/ | the trim logic's reset test and self-checking bench |
