@@ -40,7 +40,7 @@ def deck():
              "cut to 1",
              "set xtrtol=7",
              f"save {saved}",
-             f"tran 2n {STOP_US}u 0 20n",
+             f"tran 2n {STOP_US}u 0 100n",
              "set wr_singlescale",
              "set wr_vecnames",
              f"wrdata {TABLE} {saved}",

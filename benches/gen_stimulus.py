@@ -16,9 +16,11 @@ TOP_CODES = ([(t + 0.5, 0) for t in range(0, 10)]
              + [(85 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
 TOP_RELEASE_US = 27.2
 TOP_STOP_US = 103
-# breakpoints through the first 4 ns of every clock edge and of the release
+# breakpoints from 0.75 to 3.25 ns after every clock edge and the release, where the clock buffer,
+# the driver latches and their delayed outputs switch
+TOP_COMB_START_NS = 0.75
 TOP_COMB_SPACING_NS = 0.25
-TOP_COMB_CORNERS = 17
+TOP_COMB_CORNERS = 11
 
 # step: codes change just after the rising edge and reach the switches on the next falling edge
 STEP_CODES = [(0, 0)] + [(10.6 + i, code) for i, code in enumerate([0, 255, 127, 128, 0, 255])]
@@ -92,12 +94,13 @@ def comb_source(name, node, start, period, count):
 # The clock buffer and the switch drivers' latches flip within a clock edge. ngspice's first step
 # after the edge's breakpoint is a tenth of the ramp and doubles from there, so a step of 0.4 ns
 # or more can span the flip, and the run stops as at a strobe. A corner every 0.25 ns keeps
-# every step there short.
+# every step there short. Each corner also cuts the next step to a tenth of the last, so the comb
+# covers only the part of the edge where the drivers switch.
 def edge_comb(name, node, edges_us):
     points = [(0.0, "0")]
     for edge in edges_us:
         for corner in range(TOP_COMB_CORNERS):
-            time = edge * 1e-6 + corner * TOP_COMB_SPACING_NS * 1e-9
+            time = edge * 1e-6 + (TOP_COMB_START_NS + corner * TOP_COMB_SPACING_NS) * 1e-9
             points.append((time, "1m" if corner % 2 else "0"))
     return f"{name} {node} 0 pwl({wrap([(f'{time:.12g}', value) for time, value in points])})"
 
