@@ -312,3 +312,56 @@ run does not expose. The transistors' ROW differences at the decision instants a
 the model's static levels by 0.005 to 0.06 LSB, most for cell 7. The agreement runs without offset. In
 the clean-clone run at commit 0d777d3 its three samples gave 0.181, 0.050 and 0.161 LSB, the third
 with cell 7 one code from the transistors', and model_agree stays unmet in signoff/pending.
+
+## Array bench in gmin and source stepping
+
+The array bench ran 25 fresh operating points after `alter`, and at ff each one failed dynamic and
+true gmin stepping and ended in source stepping, so the run took 588 s of wall time and the
+lc_array configuration about ten minutes ahead of everything else in CI. The bench now walks its
+configurations in one DC sweep over a selector, as the drift deck does, from benches/gen_array_bench.py.
+Plain continuation then left each configuration that ends a ramp inside ngspice's tolerance with
+the switched cell's tail node up to 4 uV off, and the switch's transconductance turned that into
+about 67 pA (1.6 mLSB) for every trim gate that had just reached 0 V, which moved the trim steps
+by up to 0.44 percent at ff. A reltol of 1e-7 gave the earlier figures back, and so does holding
+each measured configuration for two more sweep points at the configuration's own options, which
+the generator does. Every figure at tt, ss and ff then lies within 0.0011 LSB and 0.05 percent of
+the earlier bench (`signoff sim` of each corner, extracted array), and the ff run takes 59 s.
+
+## Levels read from the saved points alone
+
+The measurement averaged a reading window over the saved points inside it, across their own span.
+Where a level still drifts across its window, as the raw codes 0 and 255 do just after a
+full-scale step, the level then moved with where the time points fell, by up to 0.065 LSB between
+runs whose waveforms agreed within 0.007 LSB. The mean is now the integral of the interpolated
+signal over exactly the window, divided by its length. Read both ways from the nominal top run at tt
+(`signoff sim` on the tree of commit ab1f3c8, extracted array), the trimmed levels differ by at most
+0.0002 LSB and the raw carry DNL is 0.1284 LSB before and 0.1281 LSB after.
+
+## Top deck's breakpoints past the drivers' switching
+
+The top deck posted a breakpoint every 0.25 ns through the first 4 ns of every clock edge, and its
+tmax of 20 ns held every quiet half cycle to at least 25 steps. A breakpoint also cuts the next
+step to a tenth of the one before, so each corner after the drivers had switched cost points of
+its own. The nominal run at tt (`signoff sim` on the tree of commit ab1f3c8, extracted array) saved
+26,651 time points, 4,758 of them more than 50 ns after an edge. Copies of its deck with other
+breakpoints, run directly in ngspice side by side with other runs, show where the drivers switch.
+The points crowd from 1 to 3.5 ns after the edge whatever the breakpoints. The table counts the
+points that ngspice kept and the Newton iterations of each whole run.
+
+| Breakpoints after each edge, tmax | Points | Iterations | CPU |
+|---|---|---|---|
+| every 0.25 ns from 0 to 4 ns, 20 ns | 26,651 | | 1205 s in `signoff sim` |
+| every 0.5 ns from 0 to 4 ns, 100 ns | 17,255 | 67,868 | 951 s |
+| every 0.25 ns from 0.75 to 2.75 ns, 100 ns | 17,273 | 66,398 | 933 s |
+| every 0.5 ns from 0.5 to 3 ns, 100 ns | 15,423 | 64,213 | 906 s |
+
+The deck now posts a corner every 0.25 ns from 0.75 to 3.25 ns after each edge, which keeps the
+spacing that cured the stops where the clock buffer, the latches and their delayed outputs switch,
+and runs with a tmax of 100 ns. The agreement deck takes the same stimulus and tmax. With few
+points in a quiet reading window, the levels depend on the window mean below. `signoff sim` of the
+top deck on this set finished every run that had ever stopped and the rest of their corners: tt
+nominal and samples 1 and 2, ss nominal and samples 1 to 4, ff nominal and samples 1 to 6, and the
+agreement deck's three samples. At tt without mismatch the calibrated carries moved by at most
+0.0001 LSB, the raw carry DNL from 0.1281 to 0.1272 LSB and the full-scale supply current from 32.81
+to 32.85 uA. The worst calibrated DNL at ff stayed 0.150 LSB (sample 1), and the agreement bench
+gave 0.181 LSB at sample 1 and 0.0084 LSB for agree_draw, as before.
