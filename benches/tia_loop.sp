@@ -122,6 +122,7 @@ foreach index 1 2 3 4 5 6
   alter vhold_{$hold} dc = $&level
 end
 set codes = ( fs code0 )
+set first = 1
 
 foreach az high low
   foreach index 1 2
@@ -132,7 +133,12 @@ foreach az high low
     alter vcodeb dc = $&levelb
 
     * operating point of the closed cells
-    op
+    * The first state, code 255 with az high, is that of the operating point above, whose ties
+    * are open, so its levels are read there and not solved again from zero.
+    if $first eq 0
+      op
+    end
+    set first = 0
     let row = v(row_b)
     let sum = v(sum_b)
     let dump = v(dump_a)
