@@ -23,7 +23,7 @@ crossover connects its cell to DUMP and SUM but never ROW to SUM.
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` at commit 0d777d3, whose `make check` runs
+Figures are from the clean-clone run of `.ci/run` at commit be0d4ec, whose `make check` runs
 `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. The array is simulated as
 extracted from its drawn layout, the other blocks as schematic transistors with estimated wire
 loads, and the trim logic in Icarus through d_cosim. Mismatch rows give the worst of six fixed-seed
@@ -52,7 +52,7 @@ whether the row's bench holds the extracted array.
 | ota_headroom, OTA pairs and tails above saturation | at least 0.05 V | 0.075 V | ss, 1.08 V | extracted array |
 | bias_headroom, regulator pair and tail above saturation | at least 0.05 V | 0.081 V | ss, 1.08 V | extracted array |
 | driver_cascode, lowest switch source node | at least 0.3 V | 0.450 V | ss | extracted array |
-| driver_crossover, cell 7's gate crossover over VDDD | at least 0.85 | 0.999 | ff | extracted array |
+| driver_crossover, cell 7's gate crossover over VDDD | at least 0.85 | 0.9998 | ss | extracted array |
 | comp_offset, residual comparator offset | at most 0.07 mV | 0.0224 mV | ss sample 5 | schematic |
 | startup_vbn, bias settling after the supply ramp | at most 8 us | 6.55 us | ff | extracted array |
 | drift, carries at 70 C with trims found at 0 C | at most 0.5 LSB | 0.197 LSB | ff sample 3 | extracted array |
@@ -62,7 +62,7 @@ whether the row's bench holds the extracted array.
 | model_inl, full-ramp INL after calibration | stretch, at most 0.5 LSB | 0.291 LSB | ff sample 1 of 12 runs | model on the extracted array |
 | model_sfdr, SFDR of a 2.01 kHz sine at 1 MS/s | stretch, at least 48 dB | 64.0 dB | ss sample 4 of 12 runs | model on the extracted array |
 | model_agree, model against transistors on one draw | at most 0.15 LSB | 0.181 LSB, unmet | tt sample 1 of 3 runs | model and extracted array |
-| agree_draw, top cells' weights read two ways in one run | at most 0.05 LSB | 0.0082 LSB | tt sample 2 of 3 runs | extracted array |
+| agree_draw, top cells' weights read two ways in one run | at most 0.05 LSB | 0.0084 LSB | tt sample 2 of 3 runs | extracted array |
 | logic_bench, failed checks of the logic bench | 0 | 0 | Icarus | RTL and model |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | flow_violations, route and DRC violations of lc_cal | 0 | 0 | stock flow | routed |
@@ -235,11 +235,36 @@ the CPU minutes of each bench summed over its runs, with a row for each other fo
 build/signoff, and fails if the watcher failed or wrote no table. A process may lose up to
 one poll interval of its time, and one shorter than an interval may be missed.
 
-The clean-clone run at commit 0d777d3 took 97.6 minutes of wall time and 623 CPU-minutes on 8
-cores. In that run the nominal top run at tt, which `make channel` runs, took 17.8 minutes of
-wall time, each agreement run (a top run with 15 us more) about 22 minutes, and each model run
-about a minute. The 21 top runs and the three agreement runs take most of CI's time. This is over CI's budget of about
-30 minutes, as signoff/pending records.
+The clean-clone run at commit be0d4ec took 81.9 minutes of wall time and 570 CPU-minutes on 8
+otherwise idle cores. Its runs finished in the order that the rows queue them. The 21 top runs
+and the three agreement runs ran first, in three rounds of about 18 minutes, then the short
+benches, and then the planted faults for 12 minutes. The watcher's table of that run follows,
+with the configurations' other folders (extraction, DRC and the array's fault) left out, since
+they took under a CPU-minute together.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| top | 21 | 328.3 |
+| agree | 3 | 56.7 |
+| comp | 18 | 30.5 |
+| tia_loop | 3 | 27.5 |
+| step | 6 | 19.9 |
+| model | 12 | 19.7 |
+| drift | 18 | 18.6 |
+| noise | 3 | 15.8 |
+| driver | 3 | 6.2 |
+| operating_point | 3 | 4.4 |
+| bias_loop | 3 | 3.7 |
+| flow | 1 | 1.8 |
+| startup | 3 | 1.8 |
+| array (lc_array) | 3 | 1.5 |
+| logic | 1 | 0.4 |
+| preamp_loop | 3 | 0.04 |
+| fault lost_unit | 13 | 22.3 |
+| fault low_crossover | 4 | 6.2 |
+| fault lsb_first | 1 | 0.5 |
+
+This is still over CI's budget of about 30 minutes, as signoff/pending records.
 
 doc/crossings.md was written by `make crossings` on the tree of commit 0d777d3, before it was
 committed, and every row was met at every crossing.

@@ -365,3 +365,10 @@ agreement deck's three samples. At tt without mismatch the calibrated carries mo
 0.0001 LSB, the raw carry DNL from 0.1281 to 0.1272 LSB and the full-scale supply current from 32.81
 to 32.85 uA. The worst calibrated DNL at ff stayed 0.150 LSB (sample 1), and the agreement bench
 gave 0.181 LSB at sample 1 and 0.0084 LSB for agree_draw, as before.
+
+The clean-clone CI run at commit be0d4ec, with this set, the window mean and the array bench's
+sweep, finished every run of every bench, the 21 top runs, the three agreement runs and the
+planted faults among them, in 81.9 minutes. Against the clean-clone run at commit 0d777d3, the
+worst figure of every row is the same to the precision that the README gives, except agree_draw
+(0.0082 LSB before, 0.0084 LSB now) and the third agreement sample (0.161 LSB before, 0.160 LSB
+now).
