@@ -91,10 +91,7 @@ def mean_between(time, signal, start, end):
     if not time[0] <= start < end <= time[-1]:
         raise MeasurementError(f"the window from {start} to {end} is empty, reversed or not "
                                f"inside the time column from {time[0]} to {time[-1]}")
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    values = np.concatenate(([sample(time, signal, start)], signal[inside],
-                             [sample(time, signal, end)]))
+    points, values = window(time, signal, start, end)
     return np.trapezoid(values, points) / (end - start)
 
 
@@ -162,10 +159,18 @@ def check_window(time, apply_edge, period):
                                f"of the code applied at {apply_edge:.6g} s")
 
 
-def steady_state(time, signal, start, end, threshold):
+def window(time, signal, start, end):
+    """Times and values of the saved points strictly inside a window, with both ends
+    interpolated."""
     inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
     values = np.concatenate(([sample(time, signal, start)], signal[inside],
                              [sample(time, signal, end)]))
+    return points, values
+
+
+def steady_state(time, signal, start, end, threshold):
+    _, values = window(time, signal, start, end)
     if np.all(values > threshold):
         return True
     if np.all(values < threshold):
