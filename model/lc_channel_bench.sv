@@ -14,6 +14,7 @@ module lc_channel_bench;
 
     string parameters, folder;
     int cycles;
+    int powerups;
 
     lc_channel dut (
         .clk(clk),
@@ -70,11 +71,42 @@ module lc_channel_bench;
         $fclose(file);
     endtask
 
+    task automatic calibrate();
+        #200 rst_n = 1'b1;
+        cycles = 0;
+        while (!cal_done) begin
+            @(posedge clk);
+            cycles++;
+            if (cycles > CalibrationTimeout)
+                $fatal(1, "lc_channel_bench: no cal_done within %0d cycles", CalibrationTimeout);
+        end
+    endtask
+
+    // Each power-up asserts reset for three cycles and calibrates again, and the comparator
+    // draws its noise anew from the running seed.
+    task automatic powerup_trims(input string name);
+        int file;
+        file = $fopen({folder, "/", name}, "w");
+        if (file == 0) $fatal(1, "lc_channel_bench: cannot write %s/%s", folder, name);
+        $fdisplay(file, "powerup trim5 trim6 trim7");
+        for (int k = 0; k < powerups; k++) begin
+            @(negedge clk);
+            d = '0;
+            rst_n = 1'b0;
+            repeat (3) @(negedge clk);
+            calibrate();
+            $fdisplay(file, "%0d %0d %0d %0d", k, dut.trim5, dut.trim6, dut.trim7);
+        end
+        $fclose(file);
+    endtask
+
     initial begin
         if (!$value$plusargs("parameters=%s", parameters))
             $fatal(1, "lc_channel_bench: no +parameters=FILE");
         if (!$value$plusargs("folder=%s", folder))
             $fatal(1, "lc_channel_bench: no +folder=DIR");
+        if (!$value$plusargs("powerups=%d", powerups))
+            $fatal(1, "lc_channel_bench: no +powerups=COUNT");
         dut.load(parameters);
 
         // untrimmed ramp in reset
@@ -84,14 +116,7 @@ module lc_channel_bench;
 
         // calibration
         repeat (10) @(negedge clk);
-        #200 rst_n = 1'b1;
-        cycles = 0;
-        while (!cal_done) begin
-            @(posedge clk);
-            cycles++;
-            if (cycles > CalibrationTimeout)
-                $fatal(1, "lc_channel_bench: no cal_done within %0d cycles", CalibrationTimeout);
-        end
+        calibrate();
         $display("cal_cycles = %0d", cycles);
         $display("trim5 = %0d", dut.trim5);
         $display("trim6 = %0d", dut.trim6);
@@ -99,6 +124,7 @@ module lc_channel_bench;
 
         ramp("ramp.txt");
         sine("sine.txt");
+        powerup_trims("powerups.txt");
         $finish;
     end
 

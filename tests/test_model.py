@@ -174,14 +174,24 @@ def test_write_parameters_needs_every_name(tmp_path):
         model.write_parameters(tmp_path / "parameters.txt", parameters)
 
 
+POWERUPS = 20
+
+
 def run_bench(folder, parameters):
     model.write_parameters(folder / "parameters.txt", parameters)
-    found = model.run_model(folder, folder / "parameters.txt")
-    return found, model.model_figures(folder, found)
+    found = model.run_model(folder, folder / "parameters.txt", POWERUPS)
+    return found, model.model_figures(folder, found, parameters, POWERUPS)
 
 
-def test_model_bench_ideal_channel(tmp_path):
-    found, figures = run_bench(tmp_path, ideal_parameters())
+@pytest.fixture(scope="module")
+def ideal_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ideal")
+    found, figures = run_bench(folder, ideal_parameters())
+    return folder, found, figures
+
+
+def test_model_bench_ideal_channel(ideal_run):
+    _, found, figures = ideal_run
     assert (found["trim5"], found["trim6"], found["trim7"]) == (7, 7, 6)
     assert figures["carry_dnl_raw_lsb"] == pytest.approx(1 - 0.9 * 255 / 255.3, abs=1e-6)
     assert figures["carry_dnl_lsb"] < 0.15
@@ -203,7 +213,95 @@ def test_model_bench_fails_on_an_unknown_parameter(tmp_path):
     with open(tmp_path / "parameters.txt", "a") as listing:
         listing.write("cell_weight_8 0.1\n")
     with pytest.raises(MeasurementError):
-        model.run_model(tmp_path, tmp_path / "parameters.txt")
+        model.run_model(tmp_path, tmp_path / "parameters.txt", POWERUPS)
+
+
+def test_model_bench_powerups_without_noise_repeat_the_first_calibration(ideal_run):
+    folder, found, figures = ideal_run
+    trims = model.read_powerups(folder / "powerups.txt", POWERUPS)
+    assert set(trims) == {(found["trim5"], found["trim6"], found["trim7"])}
+    assert figures["carry_dnl_p99_lsb"] == pytest.approx(figures["carry_dnl_lsb"], abs=1e-4)
+    assert figures["carry_over_percent"] == 0
+
+
+def test_model_bench_powerups_draw_new_noise(tmp_path):
+    noisy = ideal_parameters(comparator_noise=0.3 * LSB, seed=5)
+    found, figures = run_bench(tmp_path, noisy)
+    trims = model.read_powerups(tmp_path / "powerups.txt", POWERUPS)
+    assert len(set(trims)) > 3
+    assert figures["carry_over_percent"] > 0
+    assert figures["carry_dnl_powerup_max_lsb"] > figures["carry_dnl_p99_lsb"] - 1e-9
+
+
+def test_model_figures_fail_on_other_weights(ideal_run):
+    folder, found, _ = ideal_run
+    other = ideal_parameters()
+    other["cell_weight_7"] += 0.05 * LSB
+    with pytest.raises(MeasurementError, match="differ from the ramp"):
+        model.model_figures(folder, found, other, POWERUPS)
+
+
+def write_powerups(path, rows, header="powerup trim5 trim6 trim7"):
+    path.write_text(header + "\n" + "".join(" ".join(map(str, row)) + "\n" for row in rows))
+
+
+def test_read_powerups_known_answer(tmp_path):
+    write_powerups(tmp_path / "powerups.txt", [(0, 7, 8, 9), (1, 15, 0, 3)])
+    assert model.read_powerups(tmp_path / "powerups.txt", 2) == [(7, 8, 9), (15, 0, 3)]
+
+
+@pytest.mark.parametrize("rows, header", [
+    ([(0, 7, 8, 9)], "powerup trim5 trim6 trim7"),
+    ([(0, 7, 8, 9), (2, 7, 8, 9)], "powerup trim5 trim6 trim7"),
+    ([(1, 7, 8, 9), (0, 7, 8, 9)], "powerup trim5 trim6 trim7"),
+    ([(0, 7, 8, 9), (1, 7, 16, 9)], "powerup trim5 trim6 trim7"),
+    ([(0, 7, 8, 9), (1, 7, -1, 9)], "powerup trim5 trim6 trim7"),
+    ([(0, 7, 8, 9), (1, 7, 8.5, 9)], "powerup trim5 trim6 trim7"),
+    ([(0, 7, 8, 9), (1, 7, "x", 9)], "powerup trim5 trim6 trim7"),
+    ([(0, 7, 8, 9), (1, 7, 8)], "powerup trim5 trim6 trim7"),
+    ([(0, 7, 8, 9), (1, 7, 8, 9)], "powerup trim5 trim6 trim8"),
+])
+def test_read_powerups_garbled_or_short_fails(tmp_path, rows, header):
+    write_powerups(tmp_path / "powerups.txt", rows, header)
+    with pytest.raises(MeasurementError):
+        model.read_powerups(tmp_path / "powerups.txt", 2)
+
+
+def test_read_powerups_empty_fails(tmp_path):
+    (tmp_path / "powerups.txt").write_text("powerup trim5 trim6 trim7\n")
+    with pytest.raises(MeasurementError):
+        model.read_powerups(tmp_path / "powerups.txt", 0)
+
+
+def cell7_carry(trim7):
+    """Carry 127 to 128 of the ideal array with cells 5 and 6 at trim code 7, by hand."""
+    lower = 1 + 2 + 4 + 8 + 16 + (30.5 + 1.4) + (62.5 + 1.4)
+    top = 126.5 + 0.2 * trim7
+    return (top - lower) / ((lower + top) / 255) - 1
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+@pytest.mark.parametrize("high_count", [1, 2])
+def test_powerup_figures_known_answer(high_first, high_count):
+    parameters = ideal_parameters()
+    low, high = (7, 7, 6), (7, 7, 10)
+    trims = [low] * (100 - high_count)
+    trims = [high] * high_count + trims if high_first else trims + [high] * high_count
+    figures = model.powerup_figures(parameters, trims)
+    low_worst = abs(cell7_carry(6))
+    high_worst = abs(cell7_carry(10))
+    assert high_worst == pytest.approx(0.698, abs=1e-3)
+    assert model.carries_at(parameters, low)[0] == pytest.approx(low_worst, abs=1e-9)
+    # the 99th percentile of 100 lies a hundredth of the way from the 99th value to the 100th
+    expected = low_worst + 0.01 * (high_worst - low_worst) if high_count == 1 else high_worst
+    assert figures["carry_dnl_p99_lsb"] == pytest.approx(expected, abs=1e-9)
+    assert figures["carry_over_percent"] == pytest.approx(high_count)
+    assert figures["carry_dnl_powerup_max_lsb"] == pytest.approx(high_worst, abs=1e-9)
+
+
+def test_powerup_figures_without_powerups_fail():
+    with pytest.raises(MeasurementError):
+        model.powerup_figures(ideal_parameters(), [])
 
 
 def test_model_settles_through_lag_and_tau(tmp_path):

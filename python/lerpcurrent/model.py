@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lerpcurrent.measure import (FULL_SCALE, MeasurementError, carry_dnl, edges, lsb,
+from lerpcurrent.measure import (CARRIES, FULL_SCALE, MeasurementError, carry_dnl, edges, lsb,
                                  print_figures, read_table)
 from lerpcurrent.trim import CONFIGURATIONS, TRIM_BITS, TRIMMED_CELLS
 
@@ -23,6 +23,16 @@ STEP_TABLE = "model_step.txt"
 SINE_SAMPLES = 16384
 SINE_CYCLES = 33
 MID_CODE = 8
+TRIM_CODES = 16
+
+# calibrations with fresh decision noise, and the share of them that the carry limit may miss
+POWERUPS = 1000
+POWERUP_PERCENTILE = 99
+CARRY_LIMIT = 0.5
+
+# The carries of the first calibration, added up from the weights, must match its ramp, whose
+# levels are read after at least 60 time constants.
+STATIC_AGREEMENT = 1e-3
 
 # settling fit over the tail, between these shares of the step still to go
 FIT_START = 0.3
@@ -101,6 +111,39 @@ def cell_rise(parameters, cell, trims):
 def level(parameters, code, trims):
     """ROW rise over VREF of a code at the given trim codes, as the model sums it."""
     return sum(cell_rise(parameters, cell, trims) for cell in range(8) if code >> cell & 1)
+
+
+def carries_at(parameters, trims):
+    """Worst major-carry DNL and each carry's DNL of the model's settled levels at the trims."""
+    codes = {0, FULL_SCALE}
+    for carry in CARRIES:
+        codes.update((carry, carry + 1))
+    return carry_dnl({code: level(parameters, code, trims) for code in codes})
+
+
+def read_powerups(path, count):
+    """Trim codes of each power-up, a row each in the order of the power-ups."""
+    table = read_table(path)
+    names = ["powerup"] + [f"trim{cell}" for cell in TRIMMED_CELLS]
+    if sorted(table) != sorted(names):
+        raise MeasurementError(f"{path} has columns {sorted(table)}, expected {names}")
+    if not np.array_equal(table["powerup"], np.arange(count)):
+        raise MeasurementError(f"{path} does not hold power-ups 0 to {count - 1} in order")
+    trims = np.stack([table[f"trim{cell}"] for cell in TRIMMED_CELLS], axis=1)
+    if np.any(trims != np.round(trims)) or np.any(trims < 0) or np.any(trims >= TRIM_CODES):
+        raise MeasurementError(f"{path} holds a trim code that is not a whole number from 0 to "
+                               f"{TRIM_CODES - 1}")
+    return [tuple(int(code) for code in row) for row in trims]
+
+
+def powerup_figures(parameters, trims):
+    """Percentile, share over the limit and worst of the major-carry DNL over the power-ups."""
+    if not trims:
+        raise MeasurementError("no power-ups to judge")
+    worst = np.array([carries_at(parameters, codes)[0] for codes in trims])
+    return {"carry_dnl_p99_lsb": float(np.percentile(worst, POWERUP_PERCENTILE)),
+            "carry_over_percent": float(100 * np.mean(worst > CARRY_LIMIT)),
+            "carry_dnl_powerup_max_lsb": float(np.max(worst))}
 
 
 def settling_parameters(time, row, edge, final_window):
@@ -196,14 +239,15 @@ def run_deck(name, folder, header, netlist):
     run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", environment)
 
 
-def run_model(folder, parameters_path):
-    """Runs the model's bench: untrimmed ramp, calibration, trimmed ramp and sine."""
+def run_model(folder, parameters_path, powerups=POWERUPS):
+    """Runs the model's bench: untrimmed ramp, calibration, trimmed ramp, sine and the
+    power-ups."""
     folder = Path(folder)
     program = folder / "lc_channel_bench.vvp"
     run(["iverilog", "-g2012", "-Wall", "-s", "lc_channel_bench", "-o", str(program)]
         + [str(source) for source in SOURCES], folder, "iverilog.log")
-    run(["vvp", "-n", str(program), f"+parameters={parameters_path}", f"+folder={folder}"],
-        folder, "model.log")
+    run(["vvp", "-n", str(program), f"+parameters={parameters_path}", f"+folder={folder}",
+         f"+powerups={powerups}"], folder, "model.log")
     found = {}
     for line in (folder / "model.log").read_text().splitlines():
         match = re.match(r"^(cal_cycles|trim[567]) = (\d+)$", line)
@@ -258,7 +302,7 @@ def read_sine(path):
     return table["row_v"]
 
 
-def model_figures(folder, found):
+def model_figures(folder, found, parameters, powerups=POWERUPS):
     folder = Path(folder)
     _, raw_dnl, _ = ramp_figures(read_ramp(folder / "raw_ramp.txt"))
     inl, dnl, per_carry = ramp_figures(read_ramp(folder / "ramp.txt"))
@@ -266,6 +310,14 @@ def model_figures(folder, found):
                "sfdr_db": sfdr(read_sine(folder / "sine.txt"), SINE_CYCLES)}
     for carry, value in per_carry.items():
         figures[f"dnl_{carry}_{carry + 1}_lsb"] = value
+
+    trims = tuple(found[f"trim{cell}"] for cell in TRIMMED_CELLS)
+    _, static = carries_at(parameters, trims)
+    apart = max(abs(static[carry] - per_carry[carry]) for carry in CARRIES)
+    if apart > STATIC_AGREEMENT:
+        raise MeasurementError(f"the carries added up from the weights differ from the ramp's by "
+                               f"{apart:.3g} LSB")
+    figures.update(powerup_figures(parameters, read_powerups(folder / "powerups.txt", powerups)))
     figures.update(found)
     return figures
 
@@ -290,7 +342,7 @@ def figures():
     write_parameters(folder / "parameters.txt", parameters)
 
     found = run_model(folder, folder / "parameters.txt")
-    result = model_figures(folder, found)
+    result = model_figures(folder, found, parameters)
     result["lag_ns"] = 1e9 * parameters["lag"]
     result["tau_ns"] = 1e9 * parameters["tau"]
     result["lsb_mv"] = 1e3 * full_scale_lsb(parameters)

@@ -174,8 +174,12 @@ The command bench `model` (python/lerpcurrent/model.py) runs both decks at the c
 on the extracted array with the schematic bias, TIA, DUMP follower and drivers, writes
 parameters.txt to its run folder, and runs model/lc_channel_bench.sv. The bench ramps the
 untrimmed codes in reset, calibrates, ramps the trimmed codes 0 to 255 (ramp.txt) and plays a
-sine of 33 cycles in 16384 samples at 1 MS/s (sine.txt). It prints the end-point INL of the
-trimmed ramp, the worst major-carry DNL after calibration and the SFDR of the sine. The planted
+sine of 33 cycles in 16384 samples at 1 MS/s (sine.txt). It then asserts reset and calibrates
+1000 more times, each with fresh decision noise from the running seed, and lists the trims of each
+power-up (powerups.txt). It prints the end-point INL of the trimmed ramp, the worst major-carry DNL
+after calibration and the SFDR of the sine, and over the power-ups the 99th percentile of the worst
+major-carry DNL, the share above 0.5 LSB and the worst. Each power-up's carries are added up from
+the weights, and those of the first calibration must match its ramp within 0.001 LSB. The planted
 fault lost_unit takes one unit out of cell 3 in the array's generator, and model_carry must fail.
 
 The agreement bench `agree` (benches/agree.sp) runs the top deck's own instance lines, which
