@@ -13,9 +13,9 @@ CARRY_RAMP = [255, 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
 TOP_CODES = ([(t + 0.5, 0) for t in range(0, 10)]
              + [(10.5 + i, code) for i, code in enumerate(CARRY_RAMP)]
              + [(26.5, 0)]
-             + [(85 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
+             + [(87 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
 TOP_RELEASE_US = 27.2
-TOP_STOP_US = 103
+TOP_STOP_US = 105
 # breakpoints from 0.75 to 3.25 ns after every clock edge and the release, where the clock buffer,
 # the driver latches and their delayed outputs switch
 TOP_COMB_START_NS = 0.75
@@ -25,6 +25,11 @@ TOP_COMB_CORNERS = 11
 # step: codes change just after the rising edge and reach the switches on the next falling edge
 STEP_CODES = [(0, 0)] + [(10.6 + i, code) for i, code in enumerate([0, 255, 127, 128, 0, 255])]
 STEP_STOP_US = 17
+STEP_RELEASE_US = 10.2
+# breakpoints from 0.25 to 4 ns after every clock edge, code edge and the release, since the code
+# buffers switch within the first nanosecond of a code edge
+STEP_COMB_START_NS = 0.25
+STEP_COMB_CORNERS = 16
 
 # driver: 1 ns clock edges through the 127 to 128 carry and back
 DRIVER_STOP_US = 14
@@ -41,10 +46,11 @@ COMPARATOR_TRAINS = [
 ]
 COMPARATOR_PULSES = 24
 
-# breakpoints through each strobe's decision, from the middle of its ramp on
+# breakpoints through each strobe's decision, from the middle of its ramp on for 5 ns, since a
+# latch that decides a near-zero input can flip 3 ns after its strobe
 COMB_START = "start + azwidth + 1u + 1.3n"
 COMB_SPACING_PS = 25
-COMB_CORNERS = 80
+COMB_CORNERS = 200
 
 
 def wrap(points):
@@ -96,11 +102,11 @@ def comb_source(name, node, start, period, count):
 # or more can span the flip, and the run stops as at a strobe. A corner every 0.25 ns keeps
 # every step there short. Each corner also cuts the next step to a tenth of the last, so the comb
 # covers only the part of the edge where the drivers switch.
-def edge_comb(name, node, edges_us):
+def edge_comb(name, node, edges_us, start_ns=TOP_COMB_START_NS, corners=TOP_COMB_CORNERS):
     points = [(0.0, "0")]
     for edge in edges_us:
-        for corner in range(TOP_COMB_CORNERS):
-            time = edge * 1e-6 + (TOP_COMB_START_NS + corner * TOP_COMB_SPACING_NS) * 1e-9
+        for corner in range(corners):
+            time = edge * 1e-6 + (start_ns + corner * TOP_COMB_SPACING_NS) * 1e-9
             points.append((time, "1m" if corner % 2 else "0"))
     return f"{name} {node} 0 pwl({wrap([(f'{time:.12g}', value) for time, value in points])})"
 
@@ -141,6 +147,14 @@ def main(folder):
     Path(folder, "top_stimulus.inc").write_text(channel_stimulus(header, TOP_CODES, TOP_STOP_US))
     step = [header, clock_source("vclk", "clk_source", EDGE_NS, STEP_STOP_US)]
     step += bit_sources(STEP_CODES, "d")
+    step.append(f"vrst_n rst_n_source 0 pwl(0 0 {STEP_RELEASE_US}u 0 "
+                f"{STEP_RELEASE_US * 1e-6 + EDGE_NS * 1e-9:.9g} {{vdd}})")
+    step_edges = sorted([cycle + 0.5 for cycle in range(STEP_STOP_US)]
+                        + [cycle + 1.0 for cycle in range(STEP_STOP_US)]
+                        + [time for time, _ in STEP_CODES[1:]] + [STEP_RELEASE_US])
+    step.append(edge_comb("vcomb", "comb", [edge for edge in step_edges if edge < STEP_STOP_US],
+                          STEP_COMB_START_NS, STEP_COMB_CORNERS))
+    step.append("rcomb comb 0 1meg")
     Path(folder, "step_stimulus.inc").write_text("\n".join(step) + "\n")
     driver = [header, clock_source("vclock", "clock_source", 1, DRIVER_STOP_US)]
     Path(folder, "driver_stimulus.inc").write_text("\n".join(driver) + "\n")

@@ -1,18 +1,14 @@
 .subckt lc_ota VDDA VSS inp inn out ibias
 
-* bias and split tail
-* Each side has its own 1 uA tail and the degeneration joins the two sources, so no DC current
-* crosses it. A common tail through the resistors lost 35 mV to them and left the tail out of
-* saturation at ss, 1.08 V, 0 C.
+* bias and tail
+* One tail feeds the pair with no degeneration, so the tail's noise is common mode and every
+* device after the pair is referred to the input by the pair's whole gm.
 xm_bias ibias ibias VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4  ; holds ibias at 1 uA, weak inversion for tail headroom
-xm_tail_p source_p ibias VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4  ; 1 uA, saturated from about 0.1 V
-xm_tail_n source_n ibias VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
+xm_tail source ibias VDDA VDDA sg13_lv_pmos w=32u l=2u ng=8  ; 2 uA, saturated from about 0.1 V
 
-* input pair, each bulk at its own source
-xr_degp source_p middle VSS rppd w=1u l=9u b=13  ; 37 kOhm a side, lowers gm so the tail slews 3 V/us at the crossover
-xr_degn middle source_n VSS rppd w=1u l=9u b=13
-xm_inp d1 inp source_p source_p sg13_lv_pmos w=16u l=1u ng=4  ; weak inversion, source near 0.9 V at ss 0 C
-xm_inn d2 inn source_n source_n sg13_lv_pmos w=16u l=1u ng=4
+* input pair, bulks at the common source
+xm_inp d1 inp source source sg13_lv_pmos w=16u l=1u ng=4  ; weak inversion, source near 0.9 V at ss 0 C
+xm_inn d2 inn source source sg13_lv_pmos w=16u l=1u ng=4
 
 * stacked diode loads
 xm_load1 n1 n1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1  ; 1 uA, also the sink's mirror input
@@ -38,7 +34,7 @@ xm_out out o1 VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=2  ; 5 to 16 uA, saturated 
 xm_sink out n1 VSS VSS sg13_lv_nmos w=5u l=2u ng=5  ; 5:1 with load1
 
 * compensation
-xr_zero o1 zero VSS rppd w=1u l=9u b=21  ; 58 kOhm, zero near 10 MHz at every code
-xc_miller zero out cap_cmim w=16u l=16u  ; 0.39 pF, 3 V/us from the 2 uA tail
+xr_zero o1 zero VSS rppd w=1u l=9u b=11  ; 32 kOhm, zero near 10 MHz at every code
+xc_miller zero out cap_cmim w=22.6u l=22.6u  ; 0.78 pF for the pair's full gm, 2.6 V/us from the 2 uA tail
 
 .ends

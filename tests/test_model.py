@@ -154,7 +154,7 @@ def test_sfdr_known_answer():
 def test_comparator_file_names_every_corner(tmp_path):
     offset, noise = model.read_comparator(model.COMPARATOR, "ff")
     assert offset == pytest.approx(0.0224)
-    assert noise == pytest.approx(0.661)
+    assert noise == pytest.approx(0.456)
     (tmp_path / "comparator.txt").write_text("offset_mv 0.02\nnoise_3sigma_lsb_tt 0.6\n")
     with pytest.raises(MeasurementError, match="noise_3sigma_lsb_ss"):
         model.read_comparator(tmp_path / "comparator.txt", "ss")
@@ -225,7 +225,7 @@ def test_model_bench_powerups_without_noise_repeat_the_first_calibration(ideal_r
 
 
 def test_model_bench_powerups_draw_new_noise(tmp_path):
-    noisy = ideal_parameters(comparator_noise=0.3 * LSB, seed=5)
+    noisy = ideal_parameters(comparator_noise=0.8 * LSB, seed=5)
     found, figures = run_bench(tmp_path, noisy)
     trims = model.read_powerups(tmp_path / "powerups.txt", POWERUPS)
     assert len(set(trims)) > 3

@@ -6,6 +6,7 @@ from lerpcurrent.measure import CARRIES, FULL_SCALE, MeasurementError, carry_dnl
 
 TRIMMED_CELLS = (5, 6, 7)
 TRIM_BITS = 4
+TRIM_CODES = 2 ** TRIM_BITS
 MID_CODE = 8
 COLD = 0.0
 HOT = 70.0
@@ -85,19 +86,28 @@ class Sources:
 
 
 def search(sources):
-    """Replays the calibration's successive approximation: each trial keeps its bit when the
-    cell alone with its trial code (phase A) sinks less than the cells below it with their found
-    trims, the calibration unit and the rounding source (phase B)."""
+    """Replays the calibration's search: each trial keeps its code when the cell alone with its
+    trial code (phase A) sinks less than the cells below it with their found trims, the
+    calibration unit and the rounding source (phase B). The four trim bits are tried from the
+    MSB, then the code one up and the code itself."""
     trims = [MID_CODE] * len(TRIMMED_CELLS)
     for index, cell in enumerate(TRIMMED_CELLS):
+        phase_b = sources.level(2 ** cell - 1, trims) + sources.calibration + sources.rounding
+
+        def lower(code):
+            trial = list(trims)
+            trial[index] = code
+            return sources.cell(cell, trial) < phase_b
+
         for bit in reversed(range(TRIM_BITS)):
-            phase_a = sources.cell(cell, trims)
-            phase_b = (sources.level(2 ** cell - 1, trims) + sources.calibration
-                       + sources.rounding)
-            if not phase_a < phase_b:
+            if not lower(trims[index]):
                 trims[index] -= 2 ** bit
             if bit > 0:
                 trims[index] += 2 ** (bit - 1)
+        if trims[index] < TRIM_CODES - 1 and lower(trims[index] + 1):
+            trims[index] += 1
+        if trims[index] > 0 and not lower(trims[index]):
+            trims[index] -= 1
     return tuple(trims)
 
 

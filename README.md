@@ -101,13 +101,18 @@ plots of the steps, the TIA loop gain, the DNL over mismatch and the model's tra
 ## Operation
 
 D is registered on the rising edge, the drivers pass it on the falling edge, and ROW settles within
-the following half period. While RST_N is low the trims sit at mid code, the code path is live, and
-the comparator is biased and auto-zeroes on ROW. After reset release the bias settles for 8 cycles,
-then each top cell (5, 6, 7) gets a 4-bit successive approximation, MSB first. A decision takes four
-cycles: two with the cell alone while the comparator auto-zeroes (A), one with the cells below it,
-the calibration unit and the rounding source (B), and the latch decision (C). cal_done rises 56
-cycles after reset release, the comparator's bias switches off, and the trims hold until the next
-reset.
+the following half period. While RST_N is low the trims sit at mid code, the code path is live, the
+comparator is biased and auto-zeroes on ROW, and the bias regulator runs its fast loop. Reset
+release narrows that loop, which keeps the noise of IREF and the replica out of the trim decisions.
+After 6 cycles each top cell (5, 6, 7) gets six trials: its four trim bits from the MSB, then the
+code one above the result, kept if ROW is still lower, and the result itself, which drops a code if
+ROW is higher. The last two undo a final code that one noisy decision left a code from its target.
+A trial takes three cycles. The cell is on alone with its trial code while the comparator
+auto-zeroes (A), from the falling edge that brings the code to the switches to the second rising
+edge after it. Then the cells below it, the calibration unit and the rounding source are on (B), the
+latch decides at the next rising edge, and the logic reads the decision and changes the trims on the
+falling edge after it, with the next trial's code. cal_done rises 61 cycles after reset release, the
+comparator's bias switches off, and the trims hold until the next reset.
 
 ## Trim logic
 
@@ -159,7 +164,7 @@ transparent while the clock is low, as the switch drivers are, and the trims are
 follows its settled value after a transport lag and then with one time constant. The comparator
 holds ROW when az falls (phase A) and decides at the rising edge of strobe (phase B), with an
 offset and a Gaussian decision noise from a seeded draw. It reports 1 when ROW was lower in
-phase A than in phase B, which is when lc_cal keeps the trial bit.
+phase A than in phase B, which is when lc_cal keeps the trial code.
 
 | Parameter | Unit | Source |
 |---|---|---|

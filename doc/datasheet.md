@@ -21,7 +21,7 @@ cascode stays in saturation.
 
 | Block | Function |
 |---|---|
-| lc_bias | Regulated cascode bias of the unit array from IREF, with a start-up booster and the bias currents of the amplifiers and the comparator |
+| lc_bias | Regulated cascode bias of the unit array from IREF, with a start-up booster, a regulator loop that narrows at reset release, and the bias currents of the amplifiers and the comparator |
 | lc_array | 250 unit sources with their cascodes and NMOS switch pairs, the half-unit, trim, calibration and rounding sources, drawn in layout |
 | lc_driver | Gated-D latch switch driver with a high crossover, one per cell and one each for the calibration and rounding sources |
 | lc_tia | Two-stage Miller OTA (lc_ota) with a 34.3 kOhm rppd feedback resistor and 1 pF in parallel |
@@ -36,7 +36,7 @@ cascode stays in saturation.
 | VDDA | supply | analog supply |
 | VDDD | supply | driver and logic supply, at the same voltage as VDDA |
 | VSS | supply | ground |
-| IREF | in | 1 uA reference current, sunk by the channel |
+| IREF | in | 1 uA reference current, sunk by the channel. The decision noise below holds for a reference as noisy as the testbenches' own, a 2 um by 4 um PMOS mirror fed by a noiseless 1 uA |
 | VREF | in | 0.5 V summing-node reference, no DC current |
 | CLK | in | 1 MHz clock |
 | RST_N | in | reset, active low, calibration starts on its release |
@@ -57,15 +57,20 @@ The testbenches apply IREF, VREF and CLK from the start of the supply ramp.
 
 ### Calibration
 
-Calibration starts when RST_N is released and needs no host action. The comparator auto-zeroes for
-8 cycles while the bias settles, then cells 5, 6 and 7 are trimmed in that order, each by a 4-bit
-successive approximation that starts with the most significant trim bit. Each trial takes four
-cycles. For two cycles the top cell is on alone with its trial trim while the comparator
-auto-zeroes on ROW. For the other two the cells below it, the calibration unit and a 0.1 LSB
-rounding source are on instead, and at the end of the fourth the latch decides whether the trial
-bit is kept. The bit is kept when ROW was lower with the top cell alone. CAL_DONE rises 56 cycles
-after reset release, the comparator is unbiased, and the trims hold until the next reset. D is
-ignored during calibration, and ROW follows the trial codes.
+Calibration starts when RST_N is released and needs no host action. Release narrows the bias
+regulator's loop from about 300 kHz to 40 kHz, and the comparator auto-zeroes for 6 cycles while
+the loop settles. Then cells 5, 6 and 7 are trimmed in that order, each by six trials. The first
+four are a successive approximation that starts with the most significant trim bit. The fifth tries
+the code one above the result and keeps it if ROW is still lower, and the sixth tries the result
+itself and drops it by one code if ROW is higher, which undoes a final code that one noisy decision
+left a code from its target. Each trial takes three cycles. The top cell is on alone with its trial
+code while the comparator auto-zeroes on ROW, from the falling edge that brings the code to the
+switches until the second rising edge after it. Then the cells below it, the calibration unit and a
+0.1 LSB rounding source are on instead, and at the next rising edge the latch decides whether the
+trial code is kept, which it is when ROW was lower with the top cell alone. The logic reads the
+decision on the falling edge that brings the next trial's code. CAL_DONE rises 61 cycles after
+reset release, the comparator is unbiased, and the trims hold until the next reset. D is ignored
+during calibration, and ROW follows the trial codes.
 
 ### Normal conversion
 

@@ -372,3 +372,44 @@ planted faults among them, in 81.9 minutes. Against the clean-clone run at commi
 worst figure of every row is the same to the precision that the README gives, except agree_draw
 (0.0082 LSB before, 0.0084 LSB now) and the third agreement sample (0.161 LSB before, 0.160 LSB
 now).
+
+## Calibrated carries over 0.5 LSB on a share of power-ups
+
+The noise bench put one trim decision's noise at 0.596, 0.559 and 0.661 LSB at 3 sigma at tt, ss
+and ff, as large as a 0.2 LSB trim step rms, and the search took each of its twelve decisions once.
+The model bench, calibrating 1000 times a sample with fresh decision noise at that estimate, gave a
+99th percentile of the worst major carry of 0.487 to 0.536 LSB at tt, 0.482 to 0.499 at ss and 0.557
+to 0.572 at ff, with up to 2.6 percent of power-ups over 0.5 LSB (`signoff sim` of the model bench,
+four samples a corner, commit b3b44fe). Without noise the same search ends within 0.13 LSB, so the
+misses were the noise's tail alone.
+
+Of the 274 uV sigma at tt, the TIA's OTA gave 202 uV and the bias 135 uV: the bench's IREF mirror,
+the replica and the regulator, whose loop passed their noise onto vbn up to about 300 kHz. In the
+OTA the degeneration between the split tails halved the pair's transconductance, so every device
+after the pair was referred to the input twice as strongly, and the split tails and the resistors
+made noise of their own. The OTA now has one 2 uA tail and no degeneration, with the Miller
+capacitor doubled to 0.78 pF and the nulling resistor halved, which keeps the loop's unity-gain
+frequency and leaves 2.6 V/us of slew. Its share fell to 115 uV at tt. The bias regulator's tail
+now drops from 2 uA to 0.25 uA at reset release, which narrows its loop from about 300 kHz to
+40 kHz, and the bias share fell to about 50 uV. An RC filter between the regulator and the array's
+gate line was tried first. With the line's 45 pF behind 720 kOhm the regulator lost its dominant
+pole and its loop had -11 to 5 degrees of margin, and the gates' leakage through the resistor cut
+the unit current by 2.5 percent at tt and 5 percent at ff. The noise bench then gave 0.374, 0.330
+and 0.456 LSB at 3 sigma at tt, ss and ff, still over the budget's 0.17 LSB.
+
+The search now also takes two more trials a cell after its four bits, the code one above the
+result, kept if ROW is still lower, and then the result itself, dropped by a code if ROW is higher.
+A wrong decision near a tie usually leaves the final code one code from its target, and these two
+fresh decisions undo it. Eighteen trials fit the 64 cycles because a trial now takes three: the
+auto-zero switch closes and the logic reads the decision on the falling edge after the strobe, with
+the next trial's code, so the cycle that only waited for the decision is gone. The settling before
+the first trial is 6 cycles instead of 8, and cal_done rises 61 cycles after release, so the top
+deck reads its trimmed carries from 90 us instead of 85 us. With the new noise, the model bench
+gives a 99th percentile of 0.281 to 0.300 LSB at tt, 0.226 to 0.270 at ss and 0.299 to 0.340 at
+ff, and no power-up over 0.5 LSB (`signoff sim`, four samples a corner, on the tree of this change).
+
+Two runs stopped with a time step too small after the change, both at latch flips that the
+existing breakpoints did not cover. The step deck at ss stopped 0.6 ns into a code edge at
+13.6 us, and it now posts breakpoints every 0.25 ns for 4 ns after every clock edge, code edge and
+the release, as the top deck does. The comparator bench's ss sample 5 stopped 3.1 ns after a
+strobe, where its latch flipped after the 2 ns of breakpoints, and the comb now covers 5 ns.
