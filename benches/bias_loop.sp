@@ -7,17 +7,14 @@ bias regulator loop gain with the array on the gate line
 .include cells/lc_tia.sp
 .include cells/lc_dump.sp
 
-.subckt lc_bias_opened VDDA VSS IREF comp_en amp rst_n vbn vcas ib_tia ib_dump ib_comp
+.subckt lc_bias_opened VDDA VSS IREF comp_en amp vbn vcas ib_tia ib_dump ib_comp
 xr1_a rs1 vbn ra1 VSS sg13_lv_nmos w=25u l=9u ng=25
 xr1_b ra1 vbn rb1 VSS sg13_lv_nmos w=25u l=9u ng=25
 xr1_c rb1 vbn VSS VSS sg13_lv_nmos w=25u l=9u ng=25
 xrc IREF vcas rs1 VSS sg13_lv_nmos w=3.2u l=0.5u ng=1
-xpt_p tail_p pgate VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2
-xpt_n tail_n pgate VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2
-xpp ota_d IREF tail_p tail_p sg13_lv_pmos w=32u l=2u ng=4
-xpn amp vcas tail_n tail_n sg13_lv_pmos w=32u l=2u ng=4
-xrslow tail_p tail_n VSS rppd w=0.5u l=77u b=9
-xfast tail_p rst_n tail_n VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xpt tail pgate VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4
+xpp ota_d IREF tail tail sg13_lv_pmos w=32u l=2u ng=4
+xpn amp vcas tail tail sg13_lv_pmos w=32u l=2u ng=4
 xnd ota_d ota_d VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xno amp ota_d VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xrdamp IREF vcas VSS rppd w=0.5u l=77u b=9
@@ -64,8 +61,7 @@ xaz az low_source vddd 0 sg13g2_buf_1
 xstrobe strobe low_source vddd 0 sg13g2_buf_1
 
 * bias opened at the regulator output
-vrst_n rst_n 0 {vdd}
-xbias vdda 0 iref comp_en amp rst_n vbn vcas ib_tia ib_dump ib_comp lc_bias_opened
+xbias vdda 0 iref comp_en amp vbn vcas ib_tia ib_dump ib_comp lc_bias_opened
 vprobe vbn amp dc 0 ac 0
 iprobe 0 vbn dc 0 ac 0
 
@@ -87,57 +83,40 @@ xcomp_next comp_next comp_out vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save vdda vbn amp vcas iref i(vprobe)
+save vbn amp vcas iref i(vprobe)
 op
-let supply = v(vdda)
-set supply_value = "$&supply"
-set worst_value = 1000
-set states = ( slow fast )
+let vbn_level = v(vbn)
+let vcas_level = v(vcas)
+let iref_level = v(iref)
+echo "vbn_v = $&vbn_level"
+echo "vcas_v = $&vcas_level"
+echo "iref_v = $&iref_level"
 
-* slow loop as in operation, then fast as while reset is asserted
-foreach index 1 2
-  set state = $states[$index]
-  if $index eq 2
-    alter vrst_n dc = 0
-    op
-  end
-  let vbn_level = v(vbn)
-  let vcas_level = v(vcas)
-  let iref_level = v(iref)
-  echo "vbn_{$state}_v = $&vbn_level"
-  echo "vcas_{$state}_v = $&vcas_level"
-  echo "iref_{$state}_v = $&iref_level"
+* voltage injection, then current injection
+alter vprobe ac = 1
+ac dec 40 1 100meg
+let voltage_gain = -v(amp) / v(vbn)
+set voltage_plot = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 1 100meg
+let current_gain = i(vprobe) / (1 - i(vprobe))
+let tv = {$voltage_plot}.voltage_gain
+let loop = (tv * current_gain - 1) / (2 + tv + current_gain)
 
-  * voltage injection, then current injection
-  alter vprobe ac = 1
-  ac dec 40 1 100meg
-  let voltage_gain = -v(amp) / v(vbn)
-  set voltage_plot = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac dec 40 1 100meg
-  alter iprobe ac = 0
-  let current_gain = i(vprobe) / (1 - i(vprobe))
-  let tv = {$voltage_plot}.voltage_gain
-  let loop = (tv * current_gain - 1) / (2 + tv + current_gain)
-
-  * unity gain and phase margin
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  let unity = -1
-  let phase_unity = -1000
-  meas ac unity when loop_db=0 fall=1
-  meas ac phase_unity find loop_phase at=unity
-  let pm = 180 + phase_unity
-  let ugf = unity / 1e6
-  let dc_gain = loop_db[0]
-  echo "pm_{$state}_deg = $&pm"
-  echo "ugf_{$state}_mhz = $&ugf"
-  echo "dc_gain_{$state}_db = $&dc_gain"
-  let worst = min($worst_value, pm)
-  set worst_value = "$&worst"
-end
-echo "pm_deg = $worst_value"
+* unity gain and phase margin
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+let unity = -1
+let phase_unity = -1000
+meas ac unity when loop_db=0 fall=1
+meas ac phase_unity find loop_phase at=unity
+let pm = 180 + phase_unity
+let ugf = unity / 1e6
+let dc_gain = loop_db[0]
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf"
+echo "dc_gain_db = $&dc_gain"
 .endc
 
 .end

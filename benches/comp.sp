@@ -23,7 +23,7 @@ iref 0 iref pwl(0 0 2u 1u)
 rref iref 0 1g
 
 * bias, with the array's gate load
-xbias vdda 0 iref comp_en vdda vbn vcas vdda vdda ib_comp lc_bias
+xbias vdda 0 iref comp_en vbn vcas vdda vdda ib_comp lc_bias
 cvbn vbn 0 45p  ; estimate of the array's unit gates
 cvcas vcas 0 2p  ; estimate of the array's cascode gates
 ven enable 0 pwl(0 0 2u {vdd} {idle} {vdd} {idle + 2n} 0)

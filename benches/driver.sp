@@ -10,8 +10,7 @@ vddd vddd 0 pwl(0 0 1u {vdd})
 iref_in pref 0 1u
 xref_diode pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 xref_out iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1
-* Reset is asserted, as while the top deck reads its raw carries.
-xbias vdda 0 iref 0 0 vbn vcas ib_tia ib_dump ib_comp lc_bias
+xbias vdda 0 iref 0 vbn vcas ib_tia ib_dump ib_comp lc_bias
 xcomp_load ib_comp ib_comp vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 vref_in vref_src 0 0.5
 xref_r vref_src vref 0 rppd w=0.5u l=20u b=0

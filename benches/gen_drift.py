@@ -21,7 +21,7 @@ xref_diode pref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 xref_out iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 
 * bias with the OTA and comparator bias inputs as its loads, comparator idle
-xbias vdda 0 iref 0 vdda vbn vcas ib_tia ib_dump ib_comp lc_bias
+xbias vdda 0 iref 0 vbn vcas ib_tia ib_dump ib_comp lc_bias
 xtia_load ib_tia ib_tia vdda vdda sg13_lv_pmos w=4u l=2u ng=1
 xdump_load ib_dump ib_dump vdda vdda sg13_lv_pmos w=4u l=2u ng=1
 xcomp_load ib_comp ib_comp vdda vdda sg13_lv_pmos w=2u l=4u ng=1

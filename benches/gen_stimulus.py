@@ -7,29 +7,30 @@ EDGE_NS = 2
 # such a step, which left the next code's level 0.24 LSB low.
 CARRY_RAMP = [255, 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
 
-# top: in reset the code passes the trim logic straight to the drivers, so it changes on a rising
-# edge and is latched on the falling edge after it. After calibration it changes on a falling edge
-# and is registered on the rising edge after it.
+# top: in reset the code passes the trim logic straight to the drivers, so once the clock runs it
+# changes on a rising edge and is latched on the falling edge after it. After calibration it
+# changes on a falling edge and is registered on the rising edge after it.
 TOP_CODES = ([(t + 0.5, 0) for t in range(0, 10)]
              + [(10.5 + i, code) for i, code in enumerate(CARRY_RAMP)]
              + [(26.5, 0)]
-             + [(87 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
+             + [(85 + i, code) for i, code in enumerate(CARRY_RAMP + [255])])
 TOP_RELEASE_US = 27.2
-TOP_STOP_US = 105
-# breakpoints from 0.75 to 3.25 ns after every clock edge and the release, where the clock buffer,
-# the driver latches and their delayed outputs switch
-TOP_COMB_START_NS = 0.75
-TOP_COMB_SPACING_NS = 0.25
-TOP_COMB_CORNERS = 11
+TOP_STOP_US = 103
+# The clock starts two cycles before reset release, since a register whose reset has no falling
+# edge stays unknown in simulation until a clock edge in reset. Until then the clock is low, the
+# drivers are transparent, and each raw code reaches the switches as the pins change. A running
+# clock would cost a fifth of a run's time points there.
+TOP_CLOCK_START_US = 25
+# breakpoints after every clock edge and the release, 0.25 ns apart where the clock buffer and the
+# driver latches flip and where the trim logic's outputs switch, and wider between
+TOP_COMB_NS = [0.75, 1.0, 1.25, 1.5, 1.75, 2.25, 3.0, 3.25]
 
 # step: codes change just after the rising edge and reach the switches on the next falling edge
 STEP_CODES = [(0, 0)] + [(10.6 + i, code) for i, code in enumerate([0, 255, 127, 128, 0, 255])]
 STEP_STOP_US = 17
-STEP_RELEASE_US = 10.2
-# breakpoints from 0.25 to 4 ns after every clock edge, code edge and the release, since the code
-# buffers switch within the first nanosecond of a code edge
-STEP_COMB_START_NS = 0.25
-STEP_COMB_CORNERS = 16
+# breakpoints from 0.25 to 4 ns after every code edge, since the code buffers switch within the
+# first nanosecond of it
+STEP_COMB_NS = [0.25 * corner for corner in range(1, 17)]
 
 # driver: 1 ns clock edges through the 127 to 128 carry and back
 DRIVER_STOP_US = 14
@@ -102,18 +103,18 @@ def comb_source(name, node, start, period, count):
 # or more can span the flip, and the run stops as at a strobe. A corner every 0.25 ns keeps
 # every step there short. Each corner also cuts the next step to a tenth of the last, so the comb
 # covers only the part of the edge where the drivers switch.
-def edge_comb(name, node, edges_us, start_ns=TOP_COMB_START_NS, corners=TOP_COMB_CORNERS):
+def edge_comb(name, node, edges_us, corners_ns=TOP_COMB_NS):
     points = [(0.0, "0")]
     for edge in edges_us:
-        for corner in range(corners):
-            time = edge * 1e-6 + (start_ns + corner * TOP_COMB_SPACING_NS) * 1e-9
+        for corner, offset in enumerate(corners_ns):
+            time = edge * 1e-6 + offset * 1e-9
             points.append((time, "1m" if corner % 2 else "0"))
     return f"{name} {node} 0 pwl({wrap([(f'{time:.12g}', value) for time, value in points])})"
 
 
-def clock_source(name, node, edge_ns, stop_us):
+def clock_source(name, node, edge_ns, stop_us, start_us=0):
     points = [(0.0, "0")]
-    for cycle in range(int(stop_us)):
+    for cycle in range(int(start_us), int(stop_us)):
         start = (cycle + 0.5) * 1e-6
         points += [(start, "0"), (start + edge_ns * 1e-9, "{vdd}"),
                    (start + 0.5e-6, "{vdd}"), (start + 0.5e-6 + edge_ns * 1e-9, "0")]
@@ -131,12 +132,15 @@ def bit_sources(codes, node):
 
 def channel_stimulus(header, codes, stop_us):
     """Clock, codes, reset release and breakpoints of a deck of the whole channel."""
-    lines = [header, clock_source("vclk", "clk_source", EDGE_NS, stop_us)]
+    cycles = range(TOP_CLOCK_START_US, stop_us)
+    lines = [header, clock_source("vclk", "clk_source", EDGE_NS, stop_us, TOP_CLOCK_START_US)]
     lines += bit_sources(codes, "d")
     lines.append(f"vrst_n rst_n_source 0 pwl(0 0 {TOP_RELEASE_US}u 0 "
                  f"{TOP_RELEASE_US * 1e-6 + EDGE_NS * 1e-9:.9g} {{vdd}})")
-    edges = sorted([cycle + 0.5 for cycle in range(stop_us)]
-                   + [cycle + 1.0 for cycle in range(stop_us)] + [TOP_RELEASE_US])
+    transparent = [time for (time, code), (_, before) in zip(codes[1:], codes)
+                   if time < TOP_CLOCK_START_US + 0.5 and code != before]
+    edges = sorted([cycle + 0.5 for cycle in cycles] + [cycle + 1.0 for cycle in cycles]
+                   + [TOP_RELEASE_US] + transparent)
     lines.append(edge_comb("vcomb", "comb", [edge for edge in edges if edge < stop_us]))
     lines.append("rcomb comb 0 1meg")
     return "\n".join(lines) + "\n"
@@ -147,13 +151,7 @@ def main(folder):
     Path(folder, "top_stimulus.inc").write_text(channel_stimulus(header, TOP_CODES, TOP_STOP_US))
     step = [header, clock_source("vclk", "clk_source", EDGE_NS, STEP_STOP_US)]
     step += bit_sources(STEP_CODES, "d")
-    step.append(f"vrst_n rst_n_source 0 pwl(0 0 {STEP_RELEASE_US}u 0 "
-                f"{STEP_RELEASE_US * 1e-6 + EDGE_NS * 1e-9:.9g} {{vdd}})")
-    step_edges = sorted([cycle + 0.5 for cycle in range(STEP_STOP_US)]
-                        + [cycle + 1.0 for cycle in range(STEP_STOP_US)]
-                        + [time for time, _ in STEP_CODES[1:]] + [STEP_RELEASE_US])
-    step.append(edge_comb("vcomb", "comb", [edge for edge in step_edges if edge < STEP_STOP_US],
-                          STEP_COMB_START_NS, STEP_COMB_CORNERS))
+    step.append(edge_comb("vcomb", "comb", [time for time, _ in STEP_CODES[1:]], STEP_COMB_NS))
     step.append("rcomb comb 0 1meg")
     Path(folder, "step_stimulus.inc").write_text("\n".join(step) + "\n")
     driver = [header, clock_source("vclock", "clock_source", 1, DRIVER_STOP_US)]

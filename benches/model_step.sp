@@ -19,7 +19,7 @@ vcode code_source 0 pwl(0 0 100n 0 102n {vdd})
 xcode_r code_source code 0 rppd w=0.5u l=0.9u b=0
 
 * analog core with the comparator idle on ROW
-xbias vdda 0 iref 0 vdda vbn vcas ib_tia ib_dump ib_comp lc_bias
+xbias vdda 0 iref 0 vbn vcas ib_tia ib_dump ib_comp lc_bias
 xtia vdda 0 vref sum row ib_tia lc_tia
 xdump vdda 0 vref dump ib_dump lc_dump
 xcomp vdda 0 row ib_comp 0 0 comp_out lc_comp

@@ -21,7 +21,7 @@ vstrobe strobe_source 0 0
 xstrobe strobe strobe_source vddd 0 sg13g2_buf_1
 
 * analog core
-xbias vdda 0 iref comp_en vdda vbn vcas ib_tia ib_dump ib_comp lc_bias
+xbias vdda 0 iref comp_en vbn vcas ib_tia ib_dump ib_comp lc_bias
 xtia vdda 0 vref sum row ib_tia lc_tia
 xdump vdda 0 vref dump ib_dump lc_dump
 xcomp vdda 0 row ib_comp az strobe comp_out lc_comp

@@ -30,7 +30,7 @@ xaz az low_source vddd 0 sg13g2_buf_1
 xstrobe strobe low_source vddd 0 sg13g2_buf_1
 
 * analog core
-xbias vdda 0 iref comp_en vdda vbn vcas ib_tia ib_dump ib_comp lc_bias
+xbias vdda 0 iref comp_en vbn vcas ib_tia ib_dump ib_comp lc_bias
 xarray 0 vbn vcas sum dump
 + code codeb code codeb code codeb code codeb code codeb code codeb code codeb code codeb 0 high 0 high
 + 0 high 0 high 0 high high 0
@@ -62,9 +62,9 @@ set supply_value = "$&supply"
 set codes = ( fs code0 )
 set devices = ( xota.xm_inp xota.xm_inn xota.xm_tail
 + xdump.xota.xm_inp xdump.xota.xm_inn xdump.xota.xm_tail
-+ xbias.xpp xbias.xpn xbias.xpt_p xbias.xpt_n )
++ xbias.xpp xbias.xpn xbias.xpt )
 set labels = ( tia_inp tia_inn tia_tail dump_inp dump_inn dump_tail
-+ bias_inp bias_inn bias_tail_p bias_tail_n )
++ bias_inp bias_inn bias_tail )
 set worst_ota_value = 1000
 set worst_bias_value = 1000
 set worst_gain_value = 1000
@@ -82,7 +82,7 @@ foreach index 1 2
   echo "row_{$code}_v = $&row_level"
   let worst_ota = $worst_ota_value
   let worst_bias = $worst_bias_value
-  foreach item 1 2 3 4 5 6 7 8 9 10
+  foreach item 1 2 3 4 5 6 7 8 9
     set device = $devices[$item]
     set label = $labels[$item]
     let vds = @n.{$device}.nsg13_lv_pmos[vds]

@@ -10,7 +10,7 @@ vrow row_source 0 0.67
 xrow row_source row 0 rppd w=1u l=3.7u b=0  ; about 1 kOhm
 
 * bias, with the array's gate load
-xbias vdda 0 iref comp_en vdda vbn vcas vdda vdda ib_comp lc_bias
+xbias vdda 0 iref comp_en vbn vcas vdda vdda ib_comp lc_bias
 cvbn vbn 0 45p  ; estimate of the array's unit gates
 cvcas vcas 0 2p  ; estimate of the array's cascode gates
 ven enable 0 {vdd}

@@ -11,8 +11,8 @@ xref_out iref pref vdda vdda sg13_lv_pmos w=2u l=4u ng=1
 vref_in vref_src 0 0.5
 xref_r vref_src vref 0 rppd w=0.5u l=20u b=0
 
-* bias and its loads, with reset asserted
-xbias vdda 0 iref 0 0 vbn vcas ib_tia ib_dump ib_comp lc_bias
+* bias and its loads
+xbias vdda 0 iref 0 vbn vcas ib_tia ib_dump ib_comp lc_bias
 xtia vdda 0 vref sum row ib_tia lc_tia
 xdump vdda 0 vref dump ib_dump lc_dump
 xrowr row rowc 0 rppd w=0.5u l=2u b=0

@@ -25,11 +25,8 @@ xd5_r d5_source d5 0 rppd w=0.5u l=0.9u b=0
 xd6_r d6_source d6 0 rppd w=0.5u l=0.9u b=0
 xd7_r d7_source d7 0 rppd w=0.5u l=0.9u b=0
 
-* reset released at 10.2 us
-xrst_n_r rst_n_source rst_n 0 rppd w=0.5u l=0.9u b=0
-
 * analog core with the comparator idle on ROW
-xbias vdda 0 iref 0 rst_n vbn vcas ib_tia ib_dump ib_comp lc_bias
+xbias vdda 0 iref 0 vbn vcas ib_tia ib_dump ib_comp lc_bias
 xtia vdda 0 vref sum row ib_tia lc_tia
 xdump vdda 0 vref dump ib_dump lc_dump
 xcomp vdda 0 row ib_comp 0 0 comp_out lc_comp

@@ -42,7 +42,7 @@ xaz az az_source vddd 0 sg13g2_buf_1
 xstrobe strobe strobe_source vddd 0 sg13g2_buf_1
 
 * copy a, TIA opened
-xbias_a vdda 0 iref_a comp_en vdda vbn_a vcas_a ib_tia_a ib_dump_a ib_comp_a lc_bias
+xbias_a vdda 0 iref_a comp_en vbn_a vcas_a ib_tia_a ib_dump_a ib_comp_a lc_bias
 xarray_a 0 vbn_a vcas_a sum_a dump_a
 + code codeb code codeb code codeb code codeb code codeb code codeb code codeb code codeb 0 high 0 high
 + 0 high 0 high 0 high high 0
@@ -61,7 +61,7 @@ xcomp_next_a comp_next_a comp_out_a vddd 0 sg13g2_buf_1
 xdump_a vdda_dump 0 vref_a dump_a ib_dump_a lc_dump
 
 * copy b, DUMP follower opened
-xbias_b vdda 0 iref_b comp_en vdda vbn_b vcas_b ib_tia_b ib_dump_b ib_comp_b lc_bias
+xbias_b vdda 0 iref_b comp_en vbn_b vcas_b ib_tia_b ib_dump_b ib_comp_b lc_bias
 xarray_b 0 vbn_b vcas_b sum_b dump_b
 + code codeb code codeb code codeb code codeb code codeb code codeb code codeb code codeb 0 high 0 high
 + 0 high 0 high 0 high high 0

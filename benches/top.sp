@@ -14,7 +14,7 @@ set xtrtol=7
 save row clk rst_n cal_done d0 d1 d2 d3 d4 d5 d6 d7 vdda#branch vddd#branch
 * calibration trace: trims, decisions and the comparator's inner nodes
 save xdut.comp_en xdut.az xdut.strobe xdut.comp_buf xdut.bcal xdut.brnd xdut.vbn xdut.vcas xdut.sum xdut.dump xdut.xcomp.sample xdut.xcomp.stage1 xdut.xcomp.stage1_held xdut.xcomp.stage2_p xdut.xcomp.stage2_n xdut.t5_0 xdut.t5_1 xdut.t5_2 xdut.t5_3 xdut.t6_0 xdut.t6_1 xdut.t6_2 xdut.t6_3 xdut.t7_0 xdut.t7_1 xdut.t7_2 xdut.t7_3
-tran 2n 105u 0 100n
+tran 2n 103u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata top.txt row clk rst_n cal_done d0 d1 d2 d3 d4 d5 d6 d7
@@ -30,7 +30,7 @@ echo "done_cycles = $&cycles"
 
 let idd = -(i(vdda) + i(vddd))
 let idd_full = -1
-meas tran idd_full avg idd from=104.3u to=104.9u
+meas tran idd_full avg idd from=102.3u to=102.9u
 let idd_ua = idd_full * 1e6
 echo "idd_fs_ua = $&idd_ua"
 

@@ -1,4 +1,4 @@
-.subckt lc_bias VDDA VSS IREF comp_en rst_n vbn vcas ib_tia ib_dump ib_comp
+.subckt lc_bias VDDA VSS IREF comp_en vbn vcas ib_tia ib_dump ib_comp
 
 * replica of 25 units, regulated so that it sinks IREF exactly
 xr1_a rs1 vbn ra1 VSS sg13_lv_nmos w=25u l=9u ng=25  ; 25 unit stacks side by side, 1 um fingers as in lc_array
@@ -11,17 +11,9 @@ xrc IREF vcas rs1 VSS sg13_lv_nmos w=3.2u l=0.5u ng=1  ; current density of the 
 * The amplifier drives the line and holds IREF at vcas instead. The replica node integrates too,
 * so rdamp, across the amplifier's inputs, holds that node's gain near 7 and leaves the line's
 * pole dominant. No DC current leaves the replica node.
-* While reset is asserted the split tails are joined and the amplifier has its whole gm, so the
-* line settles within 8 us of the supply ramp. After release rslow degenerates the pair, which
-* narrows the loop from about 300 kHz to 50 kHz and keeps the noise of IREF, the replica and the
-* amplifier out of the trim decisions. The currents stay as they were, so vbn moves by under
-* 0.2 mV at release.
-xpt_p tail_p pgate VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2  ; 1 uA a side, twice the diode's 0.5 uA
-xpt_n tail_n pgate VDDA VDDA sg13_lv_pmos w=16u l=4u ng=2
-xpp ota_d IREF tail_p tail_p sg13_lv_pmos w=32u l=2u ng=4  ; wide input pair in weak inversion for gm, offset and tail headroom
-xpn vbn vcas tail_n tail_n sg13_lv_pmos w=32u l=2u ng=4
-xrslow tail_p tail_n VSS rppd w=0.5u l=77u b=9  ; about 400 kOhm, about a fifth of the pair's gm left
-xfast tail_p rst_n tail_n VDDA sg13_lv_pmos w=2u l=0.13u ng=1  ; shorts rslow while reset is asserted
+xpt tail pgate VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4  ; 2 uA tail for the loop bandwidth at ff and 70 C, four of the diode's 0.5 uA
+xpp ota_d IREF tail tail sg13_lv_pmos w=32u l=2u ng=4  ; wide input pair in weak inversion for gm, offset and tail headroom
+xpn vbn vcas tail tail sg13_lv_pmos w=32u l=2u ng=4
 xnd ota_d ota_d VSS VSS sg13_lv_nmos w=2u l=4u ng=1  ; long mirror for low systematic offset
 xno vbn ota_d VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 xrdamp IREF vcas VSS rppd w=0.5u l=77u b=9  ; about 400 kOhm, replica gm times rdamp near 7

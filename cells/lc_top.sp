@@ -1,7 +1,7 @@
 .subckt lc_top VDDA VDDD VSS IREF VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 ROW CAL_DONE
 
 * analog core
-xbias VDDA VSS IREF comp_en bias_rst_n vbn vcas ib_tia ib_dump ib_comp lc_bias
+xbias VDDA VSS IREF comp_en vbn vcas ib_tia ib_dump ib_comp lc_bias
 xtia VDDA VSS VREF sum ROW ib_tia lc_tia
 xdump VDDA VSS VREF dump ib_dump lc_dump
 xcomp VDDA VSS ROW ib_comp az strobe comp_out lc_comp
@@ -11,9 +11,6 @@ xarray VSS vbn vcas sum dump
 + t6_0 tb6_0 t6_1 tb6_1 t6_2 tb6_2 t6_3 tb6_3
 + t7_0 tb7_0 t7_1 tb7_1 t7_2 tb7_2 t7_3 tb7_3
 + lc_array
-
-* bias regulator fast through reset
-xbias_reset bias_rst_n RST_N VDDD VSS sg13g2_buf_1
 
 * switch drivers
 xclock clock CLK VDDD VSS sg13g2_buf_4
@@ -105,7 +102,6 @@ cwire_brnd brnd VSS 10f
 cwire_ib_tia ib_tia VSS 20f
 cwire_ib_dump ib_dump VSS 20f
 cwire_ib_comp ib_comp VSS 20f
-cwire_bias_rst_n bias_rst_n VSS 10f
 cwire_vref VREF VSS 50f
 cwire_row ROW VSS 50f
 

@@ -50,8 +50,8 @@ signoff/lc_array.toml and the locked limits.
      - serious
      - 4 pF sampling capacitor, input bandwidth near 1 MHz, rounding search and a 4 uA OTA first
        stage. The noise term is to be an estimate from .noise.
-     - noise bench, row cal_noise, an estimate from .noise: 0.374 LSB at 3 sigma at tt, 0.330
-       at ss and 0.456 at ff, unmet and listed in signoff/pending
+     - noise bench, row cal_noise, an estimate from .noise: 0.463 LSB at 3 sigma at tt, 0.444
+       at ss and 0.509 at ff, unmet and listed in signoff/pending
    * - The noise budget took one 4 pF kT/C, a 1 MHz preamplifier pole and correlated double
        sampling for every source. The array's units differ between phases A and B, so their
        noise does not cancel, two 4 pF capacitors are sampled and the first stage's own noise
@@ -59,9 +59,9 @@ signoff/lc_array.toml and the locked limits.
        The TIA's folded first stage refers its mirror and cascode noise to the input about as
        strongly as its input pair's.
      - serious
-     - The OTA has one tail and no degeneration, and the bias regulator's loop narrows to about
-       40 kHz at reset release, which leaves 0.33 to 0.46 LSB. A narrower comparator band loses
-       more signal than noise in the 0.5 us window.
+     - The OTA has one tail and no degeneration, which leaves 0.44 to 0.51 LSB. A narrower
+       comparator band loses more signal than noise in the 0.5 us window, and a narrower bias
+       loop moved the unit current between reset and operation.
      - noise bench, row cal_noise (unmet, in signoff/pending)
    * - vbn carries about 45 pF of unit gates, so a diode at 1 uA settles to 0.1 percent only about
        20 us after the reference appears.
@@ -77,7 +77,7 @@ signoff/lc_array.toml and the locked limits.
        from the previous cell's phase B, which keeps trim bit 3 on a heavy cell.
      - serious
      - Phase A lasts 1.5 us in every trial, from the code's arrival at the switches to the
-       opening of the auto-zero switch, and calibration takes 61 cycles.
+       opening of the auto-zero switch, and calibration takes 58 cycles.
      - rtl/lc_cal.sv; cal_time row; dnl_cal samples
    * - With off-side currents returned to ROW, both switches of a pair conduct in triode from ROW
        to SUM during the high crossover at ff, adding charge to the glitch.
@@ -137,7 +137,7 @@ signoff/lc_array.toml and the locked limits.
      - At ss, 1.08 V and 0 C the OTA's tail sat 10 mV below saturation and the bias regulator's tail
        2 mV above it. The OTA's pair is twice as wide with one tail and no degeneration, and its
        cascode diodes are 2 um long. The regulator's pair, tail and pmos line are four times wider.
-       The least headroom is now 75 and 141 mV.
+       The least headroom is now 75 and 81 mV.
      - operating_point bench, rows ota_headroom, bias_headroom and tia_dc_gain at 1.08 V at every
        corner
    * - The bias regulator drives about 45 pF of gate line, and only its settling is shown.
@@ -201,7 +201,7 @@ signoff/lc_array.toml and the locked limits.
      - dnl_raw row
    * - Decision noise equals a trim step, so up to 2.6 percent of power-ups ended over 0.5 LSB.
      - serious
-     - Quieter OTA and bias loop, and two more trials a cell retrying the final code.
+     - A quieter OTA, and two more trials a cell that retry the final code from both sides.
      - model_carry_powerups row
 
 DNL budget after calibration
@@ -233,7 +233,7 @@ directly (dnl_cal, drift) are met, since the terms do not all reach their worst 
      - unit mismatch, not measured on its own
    * - comparator-input noise at 3 sigma
      - 0.17
-     - 0.33 to 0.46 LSB, an estimate from .noise, cal_noise row (unmet)
+     - 0.44 to 0.51 LSB, an estimate from .noise, cal_noise row (unmet)
    * - drift from 0 C to 70 C
      - 0.2
      - 0.190 LSB worst over 100 samples a corner (make mismatch, extracted array), drift row

@@ -6,13 +6,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs
-# D changes on the falling edge after calibration and on the rising edge in reset, the
-# comparator just after the strobe's rising edge, and reset is released 0.2 us after a falling
-# edge.
+# D changes on the falling edge after calibration and on the rising edge in reset. The
+# comparator decides within nanoseconds of the strobe's rising edge and is read on the falling
+# edge, so 250 ns is left to its latch. Reset is released 0.2 us after a falling edge, which is
+# given against that edge, because the registers that read the comparator run on it.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
-set_input_delay -clock clk -max 500 [get_ports {d[*] comp}]
-set_input_delay -clock clk -max 700 [get_ports rst_n]
-set_input_delay -clock clk -min 0 [get_ports {d[*] comp rst_n}]
+set_input_delay -clock clk -max 500 [get_ports {d[*]}]
+set_input_delay -clock clk -max 250 [get_ports comp]
+set_input_delay -clock clk -min 0 [get_ports {d[*] comp}]
+set_input_delay -clock clk -clock_fall -max 200 [get_ports rst_n]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports rst_n]
 
 # outputs
 # Every output drives a standard-cell buffer beside its block. The codes must reach the switch

@@ -56,8 +56,7 @@ def test_opened_bias_repeats_lc_bias():
 
 
 def test_changed_width_is_found():
-    changed = cell().replace("xpt_p tail_p pgate VDDA VDDA sg13_lv_pmos w=",
-                             "xpt_p tail_p pgate VDDA VDDA sg13_lv_pmos w=1")
+    changed = cell().replace("xpt tail pgate VDDA VDDA sg13_lv_pmos w=", "xpt tail pgate VDDA VDDA sg13_lv_pmos w=1")
     assert changed != cell()
     assert len(differences(changed, bench())) == 1
 

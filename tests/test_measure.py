@@ -249,6 +249,21 @@ def test_applied_codes_read_both_paths():
         assert edge == pytest.approx((k + 1) * PERIOD, abs=5e-9)
 
 
+def test_applied_codes_read_the_pins_before_the_clock_starts():
+    # the clock is held low for three cycles, so codes 1 to 3 are applied as the pins change
+    schedule = [(code, True, False) for code in (1, 2, 3, 4, 5)]
+    table = clocked_table(schedule, lambda code, reset: RAW[code], registered=True)
+    table["clk"] = np.where(table["time"] < 3 * PERIOD, 0.0, table["clk"])
+    applied = measure.applied_codes(table, VDD / 2)
+    assert [code for _, _, code in applied] == [1, 2, 3, 4, 5]
+    for k, (registered, edge, _) in enumerate(applied[:3]):
+        assert registered == pytest.approx((k + 0.5) * PERIOD, abs=5e-9)
+        assert edge == pytest.approx((k + 0.5) * PERIOD, abs=5e-9)
+    for k, (registered, edge, _) in enumerate(applied[3:], start=3):
+        assert registered == pytest.approx((k + 0.5) * PERIOD, abs=5e-9)
+        assert edge == pytest.approx((k + 1) * PERIOD, abs=5e-9)
+
+
 def cut(table, end):
     keep = table["time"] <= end
     return {name: values[keep] for name, values in table.items()}

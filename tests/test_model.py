@@ -154,7 +154,7 @@ def test_sfdr_known_answer():
 def test_comparator_file_names_every_corner(tmp_path):
     offset, noise = model.read_comparator(model.COMPARATOR, "ff")
     assert offset == pytest.approx(0.0224)
-    assert noise == pytest.approx(0.456)
+    assert noise == pytest.approx(0.509)
     (tmp_path / "comparator.txt").write_text("offset_mv 0.02\nnoise_3sigma_lsb_tt 0.6\n")
     with pytest.raises(MeasurementError, match="noise_3sigma_lsb_ss"):
         model.read_comparator(tmp_path / "comparator.txt", "ss")

@@ -120,26 +120,51 @@ def glitch_impulse(time, signal, edge, period, final):
     return abs(np.trapezoid(signal[window] - final, time[window]))
 
 
+def code_at(table, threshold, at):
+    time = column(table, "time")
+    code = 0
+    for bit in range(8):
+        if sample(time, column(table, f"d{bit}"), at) > threshold:
+            code |= 1 << bit
+    return code
+
+
+PIN_SKEW = 10e-9
+
+
+def pin_changes(table, threshold, before):
+    """Times before a given time at which any code pin crosses the threshold, with the
+    crossings of one change merged."""
+    time = column(table, "time")
+    crossings = np.sort(np.concatenate([edges(time, column(table, f"d{bit}"), threshold, rising)
+                                        for bit in range(8) for rising in (True, False)]))
+    crossings = crossings[crossings < before]
+    if crossings.size == 0:
+        return crossings
+    return crossings[np.concatenate(([True], np.diff(crossings) > PIN_SKEW))]
+
+
 def applied_codes(table, threshold):
     # The switch drivers pass a code on the falling clock edge. After reset the trim logic
     # registers it on the rising edge before, from pins that change on falling edges. In reset,
     # and in the step deck, it comes straight from pins that change at or just after the rising
-    # edge. Both are stable halfway between the two edges, where the code is read.
+    # edge. Both are stable halfway between the two edges, where the code is read. Before the
+    # clock first rises the drivers are transparent, and a code is applied as the pins change.
     time = column(table, "time")
     clock = column(table, "clk")
     rising = edges(time, clock, threshold, rising=True)
     falling = edges(time, clock, threshold, rising=False)
     result = []
+    if rising.size:
+        changes = pin_changes(table, threshold, rising[0] - PIN_SKEW)
+        for index, change in enumerate(changes):
+            following = changes[index + 1] if index + 1 < changes.size else rising[0]
+            result.append((change, change, code_at(table, threshold, 0.5 * (change + following))))
     for start in rising:
         later = falling[falling > start]
         if later.size == 0:
             break
-        at = 0.5 * (start + later[0])
-        code = 0
-        for bit in range(8):
-            if sample(time, column(table, f"d{bit}"), at) > threshold:
-                code |= 1 << bit
-        result.append((start, later[0], code))
+        result.append((start, later[0], code_at(table, threshold, 0.5 * (start + later[0]))))
     return result
 
 

@@ -75,11 +75,11 @@ whether the row's bench holds the extracted array.
 | trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.203 LSB | ff | extracted array |
 
 The array passes DRC and LVS in signoff/lc_array.toml, and all four planted faults are caught
-(unit_wrong_cell by LVS, low_crossover by driver_crossover, lost_unit by model_carry and lsb_first
-by logic_bench). Over
-100 mismatch samples at each of tt, ss and ff, `make mismatch` keeps mean ± 3 sigma of every trim
-code inside codes 1 to 14 (doc/mismatch.md). The noise estimate, the model's agreement with the
-transistors and CI's cost are unmet and listed in signoff/pending with their figures and causes.
+(unit_wrong_cell by LVS, lost_unit by top_weights, low_crossover by driver_crossover and lsb_first
+by logic_bench). Over 100 mismatch samples at each of tt, ss and ff, `make mismatch` keeps mean ± 3
+sigma of every trim code inside codes 1 to 14 (doc/mismatch.md). The noise estimate, the model's
+agreement with the transistors and CI's cost are unmet and listed in signoff/pending with their
+figures and causes.
 
 The datasheet (doc/datasheet.md) gives each row's figure at tt, ss and ff with its source, trim
 state and run, the supply current with the comparator idle and active, the channel's area, and
@@ -101,25 +101,25 @@ plots of the steps, the TIA loop gain, the DNL over mismatch and the model's tra
 ## Operation
 
 D is registered on the rising edge, the drivers pass it on the falling edge, and ROW settles within
-the following half period. While RST_N is low the trims sit at mid code, the code path is live, the
-comparator is biased and auto-zeroes on ROW, and the bias regulator runs its fast loop. Reset
-release narrows that loop, which keeps the noise of IREF and the replica out of the trim decisions.
-After 6 cycles each top cell (5, 6, 7) gets six trials: its four trim bits from the MSB, then the
-code one above the result, kept if ROW is still lower, and the result itself, which drops a code if
-ROW is higher. The last two undo a final code that one noisy decision left a code from its target.
-A trial takes three cycles. The cell is on alone with its trial code while the comparator
-auto-zeroes (A), from the falling edge that brings the code to the switches to the second rising
-edge after it. Then the cells below it, the calibration unit and the rounding source are on (B), the
-latch decides at the next rising edge, and the logic reads the decision and changes the trims on the
-falling edge after it, with the next trial's code. cal_done rises 61 cycles after reset release, the
-comparator's bias switches off, and the trims hold until the next reset.
+the following half period. While RST_N is low the trims sit at mid code, the code path is live, and
+the comparator is biased and auto-zeroes on ROW. Three cycles after reset release each top cell (5,
+6, 7) gets six trials: its four trim bits from the MSB, then the code one above the result, kept if
+ROW is still lower, and the result itself, which drops a code if ROW is higher. The last two undo a
+final code that one noisy decision left a code from its target. A trial takes three cycles. The cell
+is on alone with its trial code while the comparator auto-zeroes (A), from the falling edge that
+brings the code to the switches to the second rising edge after it. Then the cells below it, the
+calibration unit and the rounding source are on (B), the latch decides at the next rising edge, and
+the logic reads the decision and changes the trims on the falling edge after it, with the next
+trial's code. cal_done rises 58 cycles after reset release, the comparator's bias switches off, and
+the trims hold until the next reset.
 
 ## Trim logic
 
 lc_cal gates every output with RST_N itself, so the outputs are known as soon as reset is
 asserted, with no clock edge and no falling edge of RST_N. While reset is asserted D passes
-straight to the switch drivers, which pass it on the falling clock edge, so the top deck changes
-its raw-carry codes on rising edges. After release bits is registered again and starts from code 0.
+straight to the switch drivers, which pass it on the falling clock edge. The top deck holds the
+clock low through its raw-carry ramp, so the drivers are transparent and each code reaches the
+switches as its pins change. After release bits is registered again and starts from code 0.
 
 The command bench `logic` runs two Icarus testbenches. tb/lc_cal_reset_tb.sv holds RST_N low
 from time zero, which raises no event, or drives it low from an unknown level, with the clock
@@ -184,8 +184,7 @@ sine of 33 cycles in 16384 samples at 1 MS/s (sine.txt). It then asserts reset a
 power-up (powerups.txt). It prints the end-point INL of the trimmed ramp, the worst major-carry DNL
 after calibration and the SFDR of the sine, and over the power-ups the 99th percentile of the worst
 major-carry DNL, the share above 0.5 LSB and the worst. Each power-up's carries are added up from
-the weights, and those of the first calibration must match its ramp within 0.001 LSB. The planted
-fault lost_unit takes one unit out of cell 3 in the array's generator, and model_carry must fail.
+the weights, and those of the first calibration must match its ramp within 0.001 LSB.
 
 The agreement bench `agree` (benches/agree.sp) runs the top deck's own instance lines, which
 both decks include from benches/top_circuit.inc, so that every sample draws the same mismatch.
@@ -209,7 +208,8 @@ fractional sources form their own point-symmetric group, eight dummy stacks fill
 slots, a ring of dummies surrounds the grid, and the cascodes and switch pairs run along one edge.
 signoff/lc_array.toml judges its DRC, LVS and extraction and holds the array bench's rows on the
 extracted netlist, and layout/rules.py measures the latch-up tie distance (LU.b) and the wide-metal
-spacing rules. The other blocks are not drawn yet and are simulated as schematics.
+spacing rules. The other blocks are not drawn yet and are simulated as schematics. The planted
+fault lost_unit takes one unit out of cell 3 in the array's generator, and top_weights must fail.
 
 ![drawn array](doc/lc_array.png)
 

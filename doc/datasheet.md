@@ -21,7 +21,7 @@ cascode stays in saturation.
 
 | Block | Function |
 |---|---|
-| lc_bias | Regulated cascode bias of the unit array from IREF, with a start-up booster, a regulator loop that narrows at reset release, and the bias currents of the amplifiers and the comparator |
+| lc_bias | Regulated cascode bias of the unit array from IREF, with a start-up booster and the bias currents of the amplifiers and the comparator |
 | lc_array | 250 unit sources with their cascodes and NMOS switch pairs, the half-unit, trim, calibration and rounding sources, drawn in layout |
 | lc_driver | Gated-D latch switch driver with a high crossover, one per cell and one each for the calibration and rounding sources |
 | lc_tia | Two-stage Miller OTA (lc_ota) with a 34.3 kOhm rppd feedback resistor and 1 pF in parallel |
@@ -53,13 +53,13 @@ path.
 
 RST_N must be held low while the supplies ramp and for at least 8 us afterwards, which is the time
 the bias needs to bring vbn and vcas within 0.1 percent of their final values (startup_vbn below).
-The testbenches apply IREF, VREF and CLK from the start of the supply ramp.
+The testbenches apply IREF and VREF from the start of the supply ramp. CLK starts with them too,
+except in the decks of the whole channel, which hold it low until two cycles before reset release.
 
 ### Calibration
 
-Calibration starts when RST_N is released and needs no host action. Release narrows the bias
-regulator's loop from about 300 kHz to 40 kHz, and the comparator auto-zeroes for 6 cycles while
-the loop settles. Then cells 5, 6 and 7 are trimmed in that order, each by six trials. The first
+Calibration starts when RST_N is released and needs no host action. The comparator auto-zeroes
+for 3 cycles, and then cells 5, 6 and 7 are trimmed in that order, each by six trials. The first
 four are a successive approximation that starts with the most significant trim bit. The fifth tries
 the code one above the result and keeps it if ROW is still lower, and the sixth tries the result
 itself and drops it by one code if ROW is higher, which undoes a final code that one noisy decision
@@ -68,7 +68,7 @@ code while the comparator auto-zeroes on ROW, from the falling edge that brings 
 switches until the second rising edge after it. Then the cells below it, the calibration unit and a
 0.1 LSB rounding source are on instead, and at the next rising edge the latch decides whether the
 trial code is kept, which it is when ROW was lower with the top cell alone. The logic reads the
-decision on the falling edge that brings the next trial's code. CAL_DONE rises 61 cycles after
+decision on the falling edge that brings the next trial's code. CAL_DONE rises 58 cycles after
 reset release, the comparator is unbiased, and the trims hold until the next reset. D is ignored
 during calibration, and ROW follows the trial codes.
 

@@ -383,33 +383,54 @@ to 0.572 at ff, with up to 2.6 percent of power-ups over 0.5 LSB (`signoff sim` 
 four samples a corner, commit b3b44fe). Without noise the same search ends within 0.13 LSB, so the
 misses were the noise's tail alone.
 
-Of the 274 uV sigma at tt, the TIA's OTA gave 202 uV and the bias 135 uV: the bench's IREF mirror,
-the replica and the regulator, whose loop passed their noise onto vbn up to about 300 kHz. In the
-OTA the degeneration between the split tails halved the pair's transconductance, so every device
-after the pair was referred to the input twice as strongly, and the split tails and the resistors
-made noise of their own. The OTA now has one 2 uA tail and no degeneration, with the Miller
-capacitor doubled to 0.78 pF and the nulling resistor halved, which keeps the loop's unity-gain
-frequency and leaves 2.6 V/us of slew. Its share fell to 115 uV at tt. The bias regulator's tail
-now drops from 2 uA to 0.25 uA at reset release, which narrows its loop from about 300 kHz to
-40 kHz, and the bias share fell to about 50 uV. An RC filter between the regulator and the array's
-gate line was tried first. With the line's 45 pF behind 720 kOhm the regulator lost its dominant
-pole and its loop had -11 to 5 degrees of margin, and the gates' leakage through the resistor cut
-the unit current by 2.5 percent at tt and 5 percent at ff. The noise bench then gave 0.374, 0.330
-and 0.456 LSB at 3 sigma at tt, ss and ff, still over the budget's 0.17 LSB.
+Of the 274 uV sigma at tt, the TIA's OTA gave 202 uV and the bias 135 uV, which is the bench's IREF
+mirror, the replica and the regulator, whose loop passes their noise onto vbn up to about 300 kHz.
+In the OTA the degeneration between the split tails halved the pair's transconductance, so every
+device after the pair was referred to the input twice as strongly, and the split tails and the
+resistors made noise of their own. The OTA now has one 2 uA tail and no degeneration, with the
+Miller capacitor doubled to 0.78 pF and the nulling resistor halved, which keeps the loop's
+unity-gain frequency and leaves 2.6 V/us of slew. Its share fell to 115 uV at tt.
+
+Two attempts on the bias share were dropped. An RC filter between the regulator and the array's
+gate line put the line's 45 pF behind 720 kOhm, so the regulator lost its dominant pole and its loop
+had -11 to 5 degrees of margin, and the gates' leakage through the resistor cut the unit current by
+2.5 percent at tt and 5 percent at ff. A regulator tail that dropped from 2 uA to 0.25 uA at reset
+release narrowed the loop from about 300 kHz to 40 kHz and brought the noise to 0.380, 0.339 and
+0.456 LSB. But the two tails' mismatch moved the regulator's offset between reset and operation, so
+every level read in reset differed from the same level read after it by 0.41 to 1.68 LSB of gain in
+the agreement bench's three samples (agree_draw, clean-clone run at commit 6d0b7e2), and the drift
+bench's superposition at ss sample 1 rose to 0.031 LSB. The regulator keeps its single loop.
 
 The search now also takes two more trials a cell after its four bits, the code one above the
 result, kept if ROW is still lower, and then the result itself, dropped by a code if ROW is higher.
 A wrong decision near a tie usually leaves the final code one code from its target, and these two
-fresh decisions undo it. Eighteen trials fit the 64 cycles because a trial now takes three: the
+fresh decisions undo it. Eighteen trials fit the 64 cycles because a trial now takes three. The
 auto-zero switch closes and the logic reads the decision on the falling edge after the strobe, with
 the next trial's code, so the cycle that only waited for the decision is gone. The settling before
-the first trial is 6 cycles instead of 8, and cal_done rises 61 cycles after release, so the top
-deck reads its trimmed carries from 90 us instead of 85 us. With the new noise, the model bench
-gives a 99th percentile of 0.281 to 0.300 LSB at tt, 0.226 to 0.270 at ss and 0.299 to 0.340 at
-ff, and no power-up over 0.5 LSB (`signoff sim`, four samples a corner, on the tree of this change).
+the first trial is 3 cycles instead of 8, and cal_done rises 58 cycles after release. The noise
+bench now gives 0.463, 0.444 and 0.509 LSB at 3 sigma at tt, ss and ff (`signoff sim` on the tree
+of this change), and with it the model bench gives a 99th percentile of 0.288 to 0.357 LSB at tt,
+0.305 to 0.345 at ss and 0.302 to 0.362 at ff, with at most 0.1 percent of power-ups over 0.5 LSB
+(four samples a corner).
+
+Reading the comparator and releasing reset on the falling edge cost the stock flow 200 ns of slack
+at both corners in that clean-clone run, since its constraints still gave both inputs against the
+rising edge with the delays of the old search. They now give the comparator 250 ns after the rising
+edge and the reset release 200 ns after the falling edge, which is what the benches apply.
 
 Two runs stopped with a time step too small after the change, both at latch flips that the
 existing breakpoints did not cover. The step deck at ss stopped 0.6 ns into a code edge at
-13.6 us, and it now posts breakpoints every 0.25 ns for 4 ns after every clock edge, code edge and
-the release, as the top deck does. The comparator bench's ss sample 5 stopped 3.1 ns after a
-strobe, where its latch flipped after the 2 ns of breakpoints, and the comb now covers 5 ns.
+13.6 us, and it now posts breakpoints every 0.25 ns for 4 ns after every code edge. The comparator bench's ss sample 5 stopped 3.1 ns after a strobe, where its
+latch flipped after the 2 ns of breakpoints, and the comb now covers 5 ns.
+
+The clean-clone CI run at commit 6d0b7e2 ran past its 120 minutes. Its top runs took 27 to 34
+minutes of wall time each, eight at a time, against about 18 at commit be0d4ec, and the rows after
+them took another 32 minutes. The time is spent at clock edges, where the clock buffer, the driver
+latches and the trim logic's outputs switch in steps of tens of picoseconds. The decks of the whole
+channel now hold the clock low until two cycles before reset release, so the raw codes reach the
+switches through transparent drivers with no clock edges between them. They read the trimmed ramp
+from 85 us, as soon as cal_done has risen, and their breakpoints after each edge sit 0.25 ns apart
+only where the latches flip and the logic's outputs switch. The step deck posts its breakpoints
+after code edges alone. The planted fault lost_unit is now judged in the array's configuration,
+where top_weights catches it in three short runs of the array bench, instead of by model_carry in
+thirteen runs of the model bench after every other row.
