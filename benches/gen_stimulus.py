@@ -19,7 +19,7 @@ TOP_STOP_US = 103
 # The clock starts two cycles before reset release, since a register whose reset has no falling
 # edge stays unknown in simulation until a clock edge in reset. Until then the clock is low, the
 # drivers are transparent, and each raw code reaches the switches as the pins change. A running
-# clock would cost a fifth of a run's time points there.
+# clock would cost about a fifth of a run's time points there.
 TOP_CLOCK_START_US = 25
 # breakpoints after every clock edge and the release, 0.25 ns apart where the clock buffer and the
 # driver latches flip and where the trim logic's outputs switch, and wider between

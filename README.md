@@ -26,7 +26,7 @@ crossover connects its cell to DUMP and SUM but never ROW to SUM.
 Figures are from the clean-clone run of `.ci/run` at commit a842fec, whose `make check` runs
 `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. In that run the TIA loop
 bench did not finish within its 30 minutes at tt and ff, so tia_pm and dump_pm give the ss figure
-alone and are listed in signoff/pending. The array is simulated as
+alone and fail that run. The array is simulated as
 extracted from its drawn layout, the other blocks as schematic transistors with estimated wire
 loads, and the trim logic in Icarus through d_cosim. Mismatch rows give the worst of six fixed-seed
 samples at each of tt, ss and ff, and the model's rows the worst of four. The last column says
@@ -79,11 +79,11 @@ whether the row's bench holds the extracted array.
 | trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.203 LSB | ff | extracted array |
 
 The array passes DRC and LVS in signoff/lc_array.toml, and all four planted faults are caught
-(unit_wrong_cell by LVS, lost_unit by top_weights, low_crossover by driver_crossover and lsb_first
+(unit_wrong_cell by LVS, low_crossover by driver_crossover, lost_unit by model_carry and lsb_first
 by logic_bench). Over 100 mismatch samples at each of tt, ss and ff, `make mismatch` keeps mean ± 3
 sigma of every trim code inside codes 1 to 14 (doc/mismatch.md). The noise estimate, the model's
-agreement with the transistors, the TIA loop bench at tt and ff and CI's cost are unmet and listed
-in signoff/pending with their figures and causes.
+agreement with the transistors and CI's cost are unmet and listed in signoff/pending with their
+figures and causes. The TIA loop bench does not finish at tt and ff, which fails CI.
 
 The datasheet (doc/datasheet.md) gives each row's figure at tt, ss and ff with its source, trim
 state and run, the supply current with the comparator idle and active, the channel's area, and
@@ -188,7 +188,8 @@ sine of 33 cycles in 16384 samples at 1 MS/s (sine.txt). It then asserts reset a
 power-up (powerups.txt). It prints the end-point INL of the trimmed ramp, the worst major-carry DNL
 after calibration and the SFDR of the sine, and over the power-ups the 99th percentile of the worst
 major-carry DNL, the share above 0.5 LSB and the worst. Each power-up's carries are added up from
-the weights, and those of the first calibration must match its ramp within 0.001 LSB.
+the weights, and those of the first calibration must match its ramp within 0.001 LSB. The planted
+fault lost_unit takes one unit out of cell 3 in the array's generator, and model_carry must fail.
 
 The agreement bench `agree` (benches/agree.sp) runs the top deck's own instance lines, which
 both decks include from benches/top_circuit.inc, so that every sample draws the same mismatch.
@@ -212,8 +213,7 @@ fractional sources form their own point-symmetric group, eight dummy stacks fill
 slots, a ring of dummies surrounds the grid, and the cascodes and switch pairs run along one edge.
 signoff/lc_array.toml judges its DRC, LVS and extraction and holds the array bench's rows on the
 extracted netlist, and layout/rules.py measures the latch-up tie distance (LU.b) and the wide-metal
-spacing rules. The other blocks are not drawn yet and are simulated as schematics. The planted
-fault lost_unit takes one unit out of cell 3 in the array's generator, and top_weights must fail.
+spacing rules. The other blocks are not drawn yet and are simulated as schematics.
 
 ![drawn array](doc/lc_array.png)
 
@@ -273,7 +273,7 @@ other folders (extraction and DRC) left out, since they took under a CPU-minute 
 | array (lc_array) | 3 | 2.5 |
 | logic | 1 | 0.9 |
 | preamp_loop | 3 | 0.06 |
-| fault lost_unit (lc_array) | 4 | 2.9 |
+| fault lost_unit, judged in lc_array in that run | 4 | 2.9 |
 | fault low_crossover | 4 | 8.7 |
 | fault lsb_first | 1 | 0.8 |
 

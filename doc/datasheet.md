@@ -197,7 +197,7 @@ The phase margins of the TIA and the DUMP follower are the worse of the comparat
 holding. At tt and ff the bench's operating points did not converge within its 30 minutes. Three
 of its four states finished at ff in the sign-off run and at tt in a `signoff sim` run with guesses
 for the first operating point, and gave at least 84.2 deg at tt and 77.7 deg at ff for the TIA and
-79.9 and 76.4 deg for the follower. signoff/pending lists both rows.
+79.9 and 76.4 deg for the follower. Both rows fail until the bench finishes.
 
 ### Trim logic
 

@@ -431,20 +431,22 @@ channel now hold the clock low until two cycles before reset release, so the raw
 switches through transparent drivers with no clock edges between them. They read the trimmed ramp
 from 85 us, as soon as cal_done has risen, and their breakpoints after each edge sit 0.25 ns apart
 only where the latches flip and the logic's outputs switch. The step deck posts its breakpoints
-after code edges alone. The planted fault lost_unit is now judged in the array's configuration,
-where top_weights catches it in three short runs of the array bench, instead of by model_carry in
-thirteen runs of the model bench after every other row.
+after code edges alone.
 
-The clean-clone run at commit a842fec took 116 minutes, and its TIA loop bench did not finish
-within its 30 minutes at tt and ff. The bench solves each of its operating points from zero, two
-copies of the channel's core with the extracted array. With the one-tail OTA and the regulator's
-single loop the first at tt fails gmin and source stepping and falls back to ngspice's transient
-operating point, and at ff each converges only through source stepping and three of the four
-states took 22 minutes. Three attempts on the operating
-points were run with `signoff sim` or on that run's decks, and none finished every corner. Guesses
-for vbn, vcas, SUM, DUMP and ROW let the first operating point at tt converge in a minute, but the
-one before the first ac sweep then fell back to the transient one. Setting the comparator's hold
-levels only for az low as well took three states at tt, ss and ff through in 10 to 29 minutes, and
-the fourth, code 0 with az low, fell back to the transient one at tt and ss. Guesses for vbn, vcas,
-SUM and DUMP alone finished ss in 10 minutes, reached one state at tt in 10 minutes and none at ff.
-The bench is unchanged, and signoff/pending lists tia_pm and dump_pm with the states that finished.
+The clean-clone run at commit a842fec took 116 minutes, and its TIA loop bench did not finish within
+its 30 minutes at tt and ff. The bench solves each of its operating points from zero, two copies of
+the channel's core with the extracted array. With the one-tail OTA and the regulator's single loop
+the first at tt fails gmin and source stepping and falls back to ngspice's transient operating
+point, and at ff each converges only through source stepping and three of the four states took 22
+minutes. Three attempts on the operating points were run with `signoff sim` or on that run's decks,
+and none finished every corner. Guesses for vbn, vcas, SUM, DUMP and ROW let the first operating
+point at tt converge in a minute, but the one before the first ac sweep then fell back to the
+transient one. Setting the comparator's hold levels only for az low as well took three states at tt,
+ss and ff through in 10 to 29 minutes, and the fourth, code 0 with az low, fell back to the
+transient one at tt and ss. Guesses for vbn, vcas, SUM and DUMP alone finished ss in 10 minutes,
+reached one state at tt in 10 minutes and none at ff. The bench is unchanged, and tia_pm and dump_pm
+fail at tt and ff until it finishes there.
+
+For one commit the planted fault lost_unit was judged by top_weights in the array's configuration,
+which saved its thirteen model runs. The specification asks one planted circuit fault to move a
+figure of the model, and lost_unit is that fault, so it is judged by model_carry again.
