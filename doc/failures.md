@@ -444,8 +444,14 @@ point at tt converge in a minute, but the one before the first ac sweep then fel
 transient one. Setting the comparator's hold levels only for az low as well took three states at tt,
 ss and ff through in 10 to 29 minutes, and the fourth, code 0 with az low, fell back to the
 transient one at tt and ss. Guesses for vbn, vcas, SUM and DUMP alone finished ss in 10 minutes,
-reached one state at tt in 10 minutes and none at ff. The bench is unchanged, and tia_pm and dump_pm
-fail at tt and ff until it finishes there.
+reached one state at tt in 10 minutes and none at ff.
+
+The fix halves the circuit. The probes that open the two loops carry no DC, so one copy of the
+core with both loops opened has the operating point of the closed channel, and each loop is read
+by its own pair of ac sweeps while the other's probes stay at zero. Each sweep's operating point is
+kept, so no separate op is run. In `signoff sim` every operating point converged through dynamic
+gmin or source stepping, and each corner finished in 4 to 6 minutes. The ss figures, 85.47 and
+83.61 deg, equal those of the two copies.
 
 For one commit the planted fault lost_unit was judged by top_weights in the array's configuration,
 which saved its thirteen model runs. The specification asks one planted circuit fault to move a
