@@ -16,6 +16,7 @@ def configurations():
         sequence.append((f"cell{cell}_code0", state({f"q{cell}"}, {cell: 0})))
         sequence += [(f"cell{cell}_trim{bit}", state({f"q{cell}"}, {cell: 1 << bit}))
                      for bit in range(TRIM_BITS)]
+        sequence.append((f"cell{cell}_code15", state({f"q{cell}"}, {cell: 15})))
     sequence += [("rounding", state({"qrnd"})), ("", idle)]
     return sequence
 
@@ -37,6 +38,7 @@ def needed():
     for cell in TRIMMED_CELLS:
         names.append(f"cell{cell}_code0")
         names += [f"cell{cell}_trim{bit}" for bit in range(TRIM_BITS)]
+        names.append(f"cell{cell}_code15")
     return names
 
 
@@ -67,7 +69,9 @@ def figures(measured):
         lines += [f"let base{cell} = {base} - leakage"]
         lines += [f"let step{cell}_{bit} = (current[{index[f'cell{cell}_trim{bit}']}] - leakage"
                   f" - base{cell}) / unit" for bit in range(TRIM_BITS)]
-        lines += [f"let short{cell} = base{cell} / unit - {2 ** cell}",
+        lines += [f"let span{cell} = (current[{index[f'cell{cell}_code15']}] - leakage"
+                  f" - base{cell}) / unit",
+                  f"let short{cell} = base{cell} / unit - {2 ** cell}",
                   f"let half{cell} = short{cell} + 2"]
         errors = [f"abs(step{cell}_{bit} / {TRIM_STEPS[bit]:g} - 1)" for bit in range(TRIM_BITS)]
         gaps = [f"step{cell}_0"] + [
@@ -77,18 +81,21 @@ def figures(measured):
                   f"let gap{cell} = {nested(gaps)}",
                   f"let top{cell} = short{cell} + "
                   + " + ".join(f"step{cell}_{bit}" for bit in range(TRIM_BITS)),
-                  f"echo \"half{cell}_lsb = $&half{cell}\""]
+                  f"echo \"half{cell}_lsb = $&half{cell}\"",
+                  f"echo \"span{cell}_lsb = $&span{cell}\""]
         lines += [f"echo \"trim{cell}_{bit}_lsb = $&step{cell}_{bit}\"" for bit in range(TRIM_BITS)]
     lines += [f"let round = (current[{index['rounding']}] - leakage) / unit",
               "let worst_step = " + nested([f"error_pct{cell}" for cell in TRIMMED_CELLS]),
               "let gap = " + nested([f"gap{cell}" for cell in TRIMMED_CELLS]),
               "let span_low = " + nested([f"short{cell}" for cell in TRIMMED_CELLS]),
               "let span_high = " + nested([f"top{cell}" for cell in TRIMMED_CELLS], "min"),
+              "let span = " + nested([f"span{cell}" for cell in TRIMMED_CELLS], "min"),
               "echo \"round_lsb = $&round\"",
               "echo \"trim_step_error_pct = $&worst_step\"",
               "echo \"trim_gap_lsb = $&gap\"",
               "echo \"trim_span_low_lsb = $&span_low\"",
-              "echo \"trim_span_high_lsb = $&span_high\""]
+              "echo \"trim_span_high_lsb = $&span_high\"",
+              "echo \"trim_span_lsb = $&span\""]
     return lines
 
 
