@@ -28,13 +28,17 @@ STRING_LENGTH = 8.94
 # the layout's grid has these slots left after every source is placed
 GRID_DUMMIES = 8
 
-# Fractional sources keep the unit's 1 um width and scale the stack length instead,
+# Fractional sources stay near the unit's 1 um width and scale the stack length instead,
 # because in weak inversion a 0.4 um or 3.2 um device carries up to 16 % more current
-# per width than the unit. The trim lengths are 2 to 4 % shorter than 27 um over the
-# weight, which a long stack needs to match the unit at typical.
-HALF_SOURCE = (9.0, 6)
-TRIM_SOURCES = [(8.84, 15), (8.09, 8), (8.16, 4), (8.28, 2)]
-ROUND_SOURCE = (9.0, 30)
+# per width than the unit. Each source is (length, count, width).
+# A device shorter than 9 um gains current from ss to ff against the unit, about 3 % for
+# each micron, and a wider one loses it. Trims 1 to 3 need about 7 % more than a stack of
+# 9 um units, so they take 6 % of it from width and the rest from length, which cancels the
+# drift to within 0.2 % over the corners. All four steps sit about 2 % heavy, which keeps
+# the span above 3 LSB and the gaps between codes near 0.2 LSB at every corner.
+HALF_SOURCE = (9.0, 6, 1.0)
+TRIM_SOURCES = [(8.55, 15, 1.0), (8.45, 8, 1.06), (8.5, 4, 1.06), (8.55, 2, 1.06)]
+ROUND_SOURCE = (9.0, 30, 1.0)
 
 # cell 7 at 5.12 uA sets both sizes, the rest scale with weight
 CASCODE_TOP_WIDTH = 16.0
@@ -52,7 +56,8 @@ PORTS += [f"{prefix}{k}_{j}" for k in TRIMMED_CELLS for j in range(TRIM_BITS)
 
 # A stack is a series string of unit-width sources from top to VSS. The layout draws
 # the same records, so the drawn array and the netlist come from one description.
-Stack = namedtuple("Stack", "name top count length kind reason")
+Stack = namedtuple("Stack", "name top count length kind reason width",
+                   defaults=[UNIT_WIDTH])
 Device = namedtuple("Device", "name drain gate source width length fingers reason")
 
 
@@ -63,7 +68,7 @@ def size(value):
 def stack_devices(source):
     nodes = ([source.top] + [f"{source.name}_{i}" for i in range(1, source.count)]
              + ["VSS"])
-    return [Device(f"{source.name}_{i + 1}", nodes[i], "vbn", nodes[i + 1], UNIT_WIDTH,
+    return [Device(f"{source.name}_{i + 1}", nodes[i], "vbn", nodes[i + 1], source.width,
                    source.length, 1, source.reason) for i in range(source.count)]
 
 
@@ -108,14 +113,14 @@ def groups():
         else:
             entries = [unit(k, i) for i in range(count)]
         if k in TRIMMED_CELLS:
-            length, count = HALF_SOURCE
+            length, count, width = HALF_SOURCE
             entries.append(Stack(f"half{k}", f"tail{k}", count, length, "half",
-                                 "0.5 LSB, two unit stacks in series"))
-            for j, (length, count) in enumerate(TRIM_SOURCES):
+                                 "0.5 LSB, two unit stacks in series", width))
+            for j, (length, count, width) in enumerate(TRIM_SOURCES):
                 node = f"trim{k}_{j}"
                 entries.append(Stack(node, node, count, length, "trim",
-                                     f"{0.2 * 2 ** j:.1f} LSB trim, unit width over "
-                                     f"{count * length:g} um"))
+                                     f"{0.2 * 2 ** j:.1f} LSB trim, {size(width)} wide over "
+                                     f"{count * length:g} um", width))
                 for switch, drain, gate in (("trimon", f"tail{k}", "t"),
                                             ("trimoff", "DUMP", "tb")):
                     entries.append(Device(f"{switch}{k}_{j}", drain, f"{gate}{k}_{j}", node,
@@ -125,10 +130,10 @@ def groups():
         found.append((f"cell {k}", entries))
 
     found.append(("calibration unit", [unit("cal", 0)] + steered_devices("cal", 1)))
-    length, count = ROUND_SOURCE
+    length, count, width = ROUND_SOURCE
     found.append(("rounding source",
                   [Stack("round", "tailrnd", count, length, "round",
-                         "0.1 LSB, ten unit stacks in series")]
+                         "0.1 LSB, ten unit stacks in series", width)]
                   + steered_devices("rnd", 0.1)))
     found.append(("grid dummies",
                   [Stack(f"dummy{i}", "VSS", UNIT_STACK, UNIT_LENGTH, "dummy",

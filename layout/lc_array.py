@@ -64,7 +64,7 @@ FRACTION_PLAN = [
 ]
 FRACTION_FIRST_ROW = 2
 
-Segment = namedtuple("Segment", "left right lengths owner")
+Segment = namedtuple("Segment", "left right lengths owner width", defaults=[STRIP])
 
 
 def nm(value_um):
@@ -110,12 +110,14 @@ def fraction_slots():
             for i, column in enumerate(order):
                 near, far = nodes[i], nodes[i + 1]
                 left, right = (near, far) if inner_right else (far, near)
-                slots[row, column] = Segment(left, right, [length] * count_of[column], name)
+                slots[row, column] = Segment(left, right, [length] * count_of[column], name,
+                                             nm(source.width))
                 # the second half runs from the link back out, rotated half a turn
                 near, far = back[len(order) - 1 - i], back[len(order) - i]
                 mirrored_left, mirrored_right = (near, far) if inner_right else (far, near)
                 slots[mirror(row, column)] = Segment(mirrored_left, mirrored_right,
-                                                     [length] * second_of[column], name)
+                                                     [length] * second_of[column], name,
+                                                     nm(source.width))
     assert not sources, f"fractional sources not placed: {sorted(sources)}"
     return slots
 
@@ -446,20 +448,30 @@ def draw(output):
         low = spine_of(y, False) + 300 if below else y - 180
         high = spine_of(y, True) + 700 if above else y + STRIP + 180
         row_segments = [segments[row, c] for c in range(COLUMNS)]
+        # A wider segment grows toward its spine, where the gates run on anyway.
+        grow_low = 0 if above else 1
         for c, segment in enumerate(row_segments):
+            extra = segment.width - STRIP
             for gx, length in gate_positions(c, segment.lengths):
-                box("GatPoly.drawing", gx, low, gx + length, high)
-        # actives merge where neighbouring ends carry one net
+                box("GatPoly.drawing", gx, low - extra * grow_low,
+                    gx + length, high + extra * (1 - grow_low))
+
+        # actives merge where neighbouring ends carry one net and one width
+        def merged(c):
+            return (row_segments[c].right == row_segments[c + 1].left
+                    and row_segments[c].width == row_segments[c + 1].width)
+
         start = 0
         for c in range(COLUMNS):
-            last = c == COLUMNS - 1 or row_segments[c].right != row_segments[c + 1].left
-            if last:
-                box("Activ.drawing", gap_x(start) + 110, y, gap_x(c + 1) - 110, y + STRIP)
+            if c == COLUMNS - 1 or not merged(c):
+                extra = row_segments[c].width - STRIP
+                box("Activ.drawing", gap_x(start) + 110, y - extra * grow_low,
+                    gap_x(c + 1) - 110, y + STRIP + extra * (1 - grow_low))
                 start = c + 1
         for g in range(COLUMNS + 1):
             left = row_segments[g - 1].right if g > 0 else None
             right = row_segments[g].left if g < COLUMNS else None
-            if left is not None and left == right:
+            if left is not None and right is not None and merged(g - 1):
                 ends = [(gap_x(g), left, "merged")]
             else:
                 ends = [(gap_x(g) - 260, left, "left"), (gap_x(g) + 260, right, "right")]
