@@ -203,6 +203,11 @@ signoff/lc_array.toml and the locked limits.
      - serious
      - A quieter OTA, and two more trials a cell that retry the final code from both sides.
      - model_carry_powerups row
+   * - Trims sized for exactly their weights span 2.93 LSB at ss, short of 3 LSB.
+     - minor
+     - Trims 1 to 3 are 6 % wider and near the unit's length, so their current tracks the unit's
+       over the corners, and each step sits 2 % heavy.
+     - trim_span row (array bench, extracted)
 
 DNL budget after calibration
 ----------------------------
