@@ -50,7 +50,7 @@ signoff/lc_array.toml and the locked limits.
      - serious
      - 4 pF sampling capacitor, input bandwidth near 1 MHz, rounding search and a 4 uA OTA first
        stage. The noise term is to be an estimate from .noise.
-     - noise bench, row cal_noise, an estimate from .noise: 0.463 LSB at 3 sigma at tt, 0.444
+     - noise bench, row cal_noise, an estimate from .noise: 0.462 LSB at 3 sigma at tt, 0.443
        at ss and 0.509 at ff, unmet and listed in signoff/pending
    * - The noise budget took one 4 pF kT/C, a 1 MHz preamplifier pole and correlated double
        sampling for every source. The array's units differ between phases A and B, so their

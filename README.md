@@ -23,10 +23,8 @@ crossover connects its cell to DUMP and SUM but never ROW to SUM.
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` at commit a842fec, whose `make check` runs
-`signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. In that run the TIA loop
-bench did not finish within its 30 minutes at tt and ff, so tia_pm and dump_pm give the ss figure
-alone and fail that run. The array is simulated as
+Figures are from the clean-clone run of `.ci/run` at commit 1ed29bb, whose `make check` runs
+`signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml. The array is simulated as
 extracted from its drawn layout, the other blocks as schematic transistors with estimated wire
 loads, and the trim logic in Icarus through d_cosim. Mismatch rows give the worst of six fixed-seed
 samples at each of tt, ss and ff, and the model's rows the worst of four. The last column says
@@ -34,21 +32,21 @@ whether the row's bench holds the extracted array.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| dnl_cal, major-carry DNL after calibration | at most 0.5 LSB | 0.144 LSB | ff sample 4 of 18 runs | extracted array |
-| dnl_raw, major-carry DNL before trim | reported | 0.396 LSB | ss sample 3 of 18 runs | extracted array |
-| function_cal, DNL after calibration without mismatch | at most 0.5 LSB | 0.103 LSB | ss | extracted array |
+| dnl_cal, major-carry DNL after calibration | at most 0.5 LSB | 0.148 LSB | ff sample 6 of 18 runs | extracted array |
+| dnl_raw, major-carry DNL before trim | reported | 0.462 LSB | tt sample 5 of 18 runs | extracted array |
+| function_cal, DNL after calibration without mismatch | at most 0.5 LSB | 0.084 LSB | ss | extracted array |
 | cal_time | at most 64 cycles | 58 cycles | tt, ss, ff | extracted array |
-| function_fs, ROW at full scale | 0.84 to 0.86 V | 0.852 V | tt | extracted array |
-| idd_fs, supply current at full scale | at most 45 uA | 32.8 uA | tt | extracted array |
-| idd_fs_corners, the same at every corner | at most 45 uA | 33.3 uA | ff | extracted array |
+| function_fs, ROW at full scale | 0.84 to 0.86 V | 0.851 V | tt | extracted array |
+| idd_fs, supply current at full scale | at most 45 uA | 32.9 uA | tt | extracted array |
+| idd_fs_corners, the same at every corner | at most 45 uA | 33.4 uA | ff | extracted array |
 | idd_cal, supply current with the comparator active | at most 45 uA | 40.6 uA | ff | extracted array |
-| settle, 127 to 128 step to 0.5 LSB | at most 800 ns | 27.2 ns | ss, 1.08 V, 0 C | extracted array |
-| settle_fine, 127 to 128 step to 0.1 LSB | at most 250 ns | 141 ns | ff | extracted array |
+| settle, 127 to 128 step to 0.5 LSB | at most 800 ns | 24.3 ns | ss, 1.08 V, 0 C | extracted array |
+| settle_fine, 127 to 128 step to 0.1 LSB | at most 250 ns | 142 ns | ff | extracted array |
 | settle_full, 0 to 255 step | at most 800 ns | 352 ns | ss, 1.08 V, 0 C | extracted array |
-| glitch, net impulse at 127 to 128 | at most 200 pV s | 71.5 pV s | ss | extracted array |
-| tia_pm, TIA loop phase margin | at least 55 deg | 85.5 deg, tt and ff unfinished | ss | extracted array |
-| dump_pm, DUMP follower phase margin | at least 55 deg | 83.6 deg, tt and ff unfinished | ss | extracted array |
-| bias_pm, bias regulator phase margin | at least 55 deg | 73.4 deg | ss | extracted array |
+| glitch, net impulse at 127 to 128 | at most 200 pV s | 61.4 pV s | ss | extracted array |
+| tia_pm, TIA loop phase margin | at least 55 deg | 77.0 deg | ff | extracted array |
+| dump_pm, DUMP follower phase margin | at least 55 deg | 76.3 deg | ff | extracted array |
+| bias_pm, bias regulator phase margin | at least 55 deg | 73.5 deg | ss | extracted array |
 | preamp_pm, comparator auto-zero loop | at least 55 deg | 86.0 deg | ss | schematic |
 | tia_dc_gain, TIA loop gain at 10 Hz | at least 68 dB | 78.4 dB | ff, 1.08 V | extracted array |
 | ota_headroom, OTA pairs and tails above saturation | at least 0.05 V | 0.075 V | ss, 1.08 V | extracted array |
@@ -56,17 +54,17 @@ whether the row's bench holds the extracted array.
 | driver_cascode, lowest switch source node | at least 0.3 V | 0.450 V | ss | extracted array |
 | driver_crossover, cell 7's gate crossover over VDDD | at least 0.85 | 0.9998 | ss | extracted array |
 | comp_offset, residual comparator offset | at most 0.07 mV | 0.0244 mV | ss sample 5 | schematic |
-| startup_vbn, bias settling after the supply ramp | at most 8 us | 6.55 us | ff | extracted array |
-| drift, carries at 70 C with trims found at 0 C | at most 0.5 LSB | 0.197 LSB | ff sample 3 | extracted array |
+| startup_vbn, bias settling after the supply ramp | at most 8 us | 6.50 us | ff | extracted array |
+| drift, carries at 70 C with trims found at 0 C | at most 0.5 LSB | 0.208 LSB | ff sample 3 | extracted array |
 | drift_superposition, source currents against their sum | at most 0.02 LSB | 0.0017 LSB | tt sample 2 | extracted array |
 | cal_noise, noise of one trim decision at 3 sigma | at most 0.17 LSB | 0.509 LSB, unmet | ff | estimate from .noise, extracted array |
-| model_carry, major-carry DNL after the model's calibration with offset and noise | at most 0.5 LSB | 0.287 LSB | tt sample 2 of 12 runs | model on the extracted array |
-| model_carry_powerups, 99th percentile of the worst carry over 1000 power-ups a sample | at most 0.5 LSB | 0.362 LSB | ff sample 3 of 12 runs | model on the extracted array |
-| model_carry_over, power-ups with a carry over 0.5 LSB | reported | 0.1 % | ss sample 4 of 12 runs | model on the extracted array |
-| model_inl, full-ramp INL after calibration | stretch, at most 0.5 LSB | 0.161 LSB | tt sample 2 of 12 runs | model on the extracted array |
-| model_sfdr, SFDR of a 2.01 kHz sine at 1 MS/s | stretch, at least 48 dB | 66.5 dB | ff sample 3 of 12 runs | model on the extracted array |
-| model_agree, model against transistors on one draw | at most 0.15 LSB | 0.206 LSB, unmet | tt sample 1 of 3 runs | model and extracted array |
-| agree_draw, top cells' weights read two ways in one run | at most 0.05 LSB | 0.0083 LSB | tt sample 2 of 3 runs | extracted array |
+| model_carry, major-carry DNL after the model's calibration with offset and noise | at most 0.5 LSB | 0.235 LSB | ss sample 4 of 12 runs | model on the extracted array |
+| model_carry_powerups, 99th percentile of the worst carry over 1000 power-ups a sample | at most 0.5 LSB | 0.375 LSB | ss sample 2 of 12 runs | model on the extracted array |
+| model_carry_over, power-ups with a carry over 0.5 LSB | reported | 0 % | every one of 12 runs | model on the extracted array |
+| model_inl, full-ramp INL after calibration | stretch, at most 0.5 LSB | 0.186 LSB | ss sample 4 of 12 runs | model on the extracted array |
+| model_sfdr, SFDR of a 2.01 kHz sine at 1 MS/s | stretch, at least 48 dB | 65.2 dB | ss sample 4 of 12 runs | model on the extracted array |
+| model_agree, model against transistors on one draw | at most 0.15 LSB | 0.209 LSB, unmet | tt sample 1 of 3 runs | model and extracted array |
+| agree_draw, top cells' weights read two ways in one run | at most 0.05 LSB | 0.0082 LSB | tt sample 2 of 3 runs | extracted array |
 | logic_bench, failed checks of the logic bench | 0 | 0 | Icarus | RTL and model |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | flow_violations, route and DRC violations of lc_cal | 0 | 0 | stock flow | routed |
@@ -74,16 +72,17 @@ whether the row's bench holds the extracted array.
 | flow_slack_fast, worst slack at the fast corner | at least 0 ns | 0.026 ns | fast library, 5 % derate | routed |
 | latchup_ties, N+ farther than 20 um from a tie (LU.b) | 0 | 0 | drawn array | layout |
 | wide_metal_space, wide-metal spacing violations | 0 | 0 | drawn array | layout |
-| top_weights, weight error of cells 5 to 7 at mid trim | at most 0.35 LSB | 0.111 LSB | tt | extracted array |
-| trim_steps, trim step error | at most 5 % | 2.8 % | ss | extracted array |
-| trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.203 LSB | ff | extracted array |
+| top_weights, weight error of cells 5 to 7 at mid trim | at most 0.35 LSB | 0.115 LSB | ss | extracted array |
+| trim_steps, trim step error | at most 5 % | 2.5 % | ff | extracted array |
+| trim_gap, widest gap between trim codes | at most 0.22 LSB | 0.208 LSB | ff | extracted array |
+| trim_span, trim code 15 less code 0 | at least 3.0 LSB | 3.065 LSB | ss | extracted array |
 
 The array passes DRC and LVS in signoff/lc_array.toml, and all four planted faults are caught
 (unit_wrong_cell by LVS, low_crossover by driver_crossover, lost_unit by model_carry and lsb_first
 by logic_bench). Over 100 mismatch samples at each of tt, ss and ff, `make mismatch` keeps mean ± 3
 sigma of every trim code inside codes 1 to 14 (doc/mismatch.md). The noise estimate, the model's
 agreement with the transistors and CI's cost are unmet and listed in signoff/pending with their
-figures and causes. The TIA loop bench does not finish at tt and ff, which fails CI.
+figures and causes.
 
 The datasheet (doc/datasheet.md) gives each row's figure at tt, ss and ff with its source, trim
 state and run, the supply current with the comparator idle and active, the channel's area, and
@@ -248,34 +247,34 @@ the CPU minutes of each bench summed over its runs, with a row for each other fo
 build/signoff, and fails if the watcher failed or wrote no table. A process may lose up to
 one poll interval of its time, and one shorter than an interval may be missed.
 
-The clean-clone run at commit a842fec took 116 minutes of wall time and 845 CPU-minutes on 8
-cores. The 21 top runs and the three agreement runs ran first, in three rounds of 21 to 27 minutes,
-then the short benches, and then the planted faults. The TIA loop bench ran out its 30 minutes at
-tt and ff after the other rows' runs had ended, and for its last 15 minutes it shared the cores with
-runs of the same deck outside CI. The watcher's table of that run follows, with the configurations'
-other folders (extraction and DRC) left out, since they took under a CPU-minute together.
+The clean-clone run at commit 1ed29bb took 73 minutes of wall time and 494 CPU-minutes on 8
+cores. The 21 top runs and the three agreement runs ran first, in three rounds of 13 to 15 minutes,
+then the short benches, of which the TIA loop bench at ff ran longest with 17 minutes, and then the
+planted faults in 10 minutes. The watcher's table of that run follows, with the configurations'
+other folders (extraction and DRC) left out, since they took under a CPU-minute together. It
+lists two of the three preamp_loop runs, which last under a second each and may fall between polls.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| top | 21 | 454.1 |
-| agree | 3 | 84.6 |
-| tia_loop | 3 | 65.6 |
-| comp | 18 | 58.6 |
-| model | 12 | 48.3 |
-| step | 6 | 35.9 |
-| drift | 18 | 34.7 |
-| noise | 3 | 16.4 |
-| driver | 3 | 10.6 |
-| operating_point | 3 | 5.4 |
-| flow | 1 | 4.4 |
-| bias_loop | 3 | 4.4 |
-| startup | 3 | 3.0 |
-| array (lc_array) | 3 | 2.5 |
-| logic | 1 | 0.9 |
-| preamp_loop | 3 | 0.06 |
-| fault lost_unit, judged in lc_array in that run | 4 | 2.9 |
-| fault low_crossover | 4 | 8.7 |
-| fault lsb_first | 1 | 0.8 |
+| top | 21 | 292.4 |
+| agree | 3 | 47.0 |
+| comp | 18 | 34.0 |
+| tia_loop | 3 | 23.3 |
+| model | 12 | 18.7 |
+| step | 6 | 18.2 |
+| drift | 18 | 11.5 |
+| noise | 3 | 7.6 |
+| driver | 3 | 4.9 |
+| operating_point | 3 | 2.5 |
+| flow | 1 | 2.3 |
+| startup | 3 | 1.5 |
+| array (lc_array) | 3 | 1.4 |
+| bias_loop | 3 | 1.4 |
+| logic | 1 | 0.5 |
+| preamp_loop | 2 | 0.03 |
+| fault lost_unit | 13 | 18.2 |
+| fault low_crossover | 4 | 5.1 |
+| fault lsb_first | 1 | 0.5 |
 
 This is over CI's budget of about 30 minutes, as signoff/pending records.
 

@@ -110,7 +110,7 @@ refers to the runs below.
 
 | Run | What ran |
 |---|---|
-| sign-off | the clean-clone sign-off run at commit a842fec (`.ci/run`, which runs `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml) |
+| sign-off | the clean-clone sign-off run at commit 1ed29bb (`.ci/run`, which runs `signoff run` on signoff/lc_array.toml and signoff/lerpcurrent.toml) |
 | mismatch | `make mismatch` at commit e20bb5e, 100 samples a corner, recorded in Major-carry DNL and trim codes over mismatch (doc/mismatch.md) |
 
 ### Transfer and linearity
@@ -118,19 +118,19 @@ refers to the runs below.
 | Figure | Limit | tt | ss | ff | Source | Trim | Run |
 |---|---|---|---|---|---|---|---|
 | ROW at code 0 | none | 0.5003 V | 0.5003 V | 0.5005 V | extracted array | calibrated | sign-off |
-| ROW at code 255 (function_fs) | 0.84 to 0.86 V at tt | 0.852 V | 0.882 V | 0.822 V | extracted array | calibrated | sign-off |
-| LSB | none | 1.379 mV | 1.492 mV | 1.259 mV | extracted array | calibrated | sign-off |
-| Major-carry DNL without mismatch (function_cal) | at most 0.5 LSB | 0.086 LSB | 0.103 LSB | 0.084 LSB | extracted array | calibrated | sign-off |
-| Major-carry DNL over mismatch (dnl_cal) | at most 0.5 LSB | 0.097 LSB | 0.120 LSB | 0.144 LSB | extracted array | calibrated | sign-off |
-| Major-carry DNL over mismatch (dnl_raw) | reported | 0.394 LSB | 0.396 LSB | 0.384 LSB | extracted array | raw | sign-off |
-| Major-carry DNL at 70 C over mismatch, trims found at 0 C (drift) | at most 0.5 LSB | 0.122 LSB | 0.096 LSB | 0.197 LSB | extracted array, DC source currents | calibrated | sign-off |
-| Major-carry DNL over mismatch, with comparator offset and noise (model_carry) | at most 0.5 LSB | 0.287 LSB | 0.257 LSB | 0.277 LSB | model | calibrated | sign-off |
-| 99th percentile of the worst major carry over 1000 power-ups a sample, each with fresh decision noise (model_carry_powerups) | at most 0.5 LSB | 0.357 LSB | 0.345 LSB | 0.362 LSB | model | calibrated | sign-off |
-| Power-ups with a major carry over 0.5 LSB (model_carry_over) | reported | 0 % | 0.1 % | 0 % | model | calibrated | sign-off |
-| Full-ramp INL over mismatch (model_inl, stretch) | at most 0.5 LSB | 0.161 LSB | 0.155 LSB | 0.160 LSB | model | calibrated | sign-off |
-| SFDR of a 2.01 kHz sine at 1 MS/s over mismatch (model_sfdr, stretch) | at least 48 dB | 68.2 dB | 67.6 dB | 66.5 dB | model | calibrated | sign-off |
-| Model against transistors, worst major-carry DNL difference (model_agree) | at most 0.15 LSB at tt | 0.206 LSB, unmet | | | model and extracted array | raw and calibrated | sign-off |
-| Top cells' weights from the raw carries against the forced trim states (agree_draw) | at most 0.05 LSB at tt | 0.0083 LSB | | | extracted array | raw and each trim bit alone | sign-off |
+| ROW at code 255 (function_fs) | 0.84 to 0.86 V at tt | 0.851 V | 0.881 V | 0.821 V | extracted array | calibrated | sign-off |
+| LSB | none | 1.375 mV | 1.494 mV | 1.255 mV | extracted array | calibrated | sign-off |
+| Major-carry DNL without mismatch (function_cal) | at most 0.5 LSB | 0.081 LSB | 0.084 LSB | 0.078 LSB | extracted array | calibrated | sign-off |
+| Major-carry DNL over mismatch (dnl_cal) | at most 0.5 LSB | 0.134 LSB | 0.122 LSB | 0.148 LSB | extracted array | calibrated | sign-off |
+| Major-carry DNL over mismatch (dnl_raw) | reported | 0.462 LSB | 0.452 LSB | 0.426 LSB | extracted array | raw | sign-off |
+| Major-carry DNL at 70 C over mismatch, trims found at 0 C (drift) | at most 0.5 LSB | 0.194 LSB | 0.142 LSB | 0.208 LSB | extracted array, DC source currents | calibrated | sign-off |
+| Major-carry DNL over mismatch, with comparator offset and noise (model_carry) | at most 0.5 LSB | 0.189 LSB | 0.235 LSB | 0.203 LSB | model | calibrated | sign-off |
+| 99th percentile of the worst major carry over 1000 power-ups a sample, each with fresh decision noise (model_carry_powerups) | at most 0.5 LSB | 0.348 LSB | 0.375 LSB | 0.368 LSB | model | calibrated | sign-off |
+| Power-ups with a major carry over 0.5 LSB (model_carry_over) | reported | 0 % | 0 % | 0 % | model | calibrated | sign-off |
+| Full-ramp INL over mismatch (model_inl, stretch) | at most 0.5 LSB | 0.114 LSB | 0.186 LSB | 0.123 LSB | model | calibrated | sign-off |
+| SFDR of a 2.01 kHz sine at 1 MS/s over mismatch (model_sfdr, stretch) | at least 48 dB | 68.0 dB | 65.2 dB | 67.7 dB | model | calibrated | sign-off |
+| Model against transistors, worst major-carry DNL difference (model_agree) | at most 0.15 LSB at tt | 0.209 LSB, unmet | | | model and extracted array | raw and calibrated | sign-off |
+| Top cells' weights from the raw carries against the forced trim states (agree_draw) | at most 0.05 LSB at tt | 0.0082 LSB | | | extracted array | raw and each trim bit alone | sign-off |
 
 Full scale follows the absolute value of the rppd feedback resistor, which moves by 10 percent at
 the slow and fast corners, so its limit holds at tt alone. DNL is taken against the LSB of the same
@@ -143,11 +143,11 @@ out. Over 100 samples a corner in the mismatch run the trimmed carries read at 7
 The model's carry DNL holds the comparator's worst residual offset and its decision noise of 0.15 to
 0.17 LSB rms from the noise estimate, so a wrong decision near a tie moves a carry by a 0.2 LSB trim
 step. The search retries each cell's final code from both sides, so over 1000 power-ups of each
-sample the worst major carry exceeded 0.5 LSB on at most one, in ss sample 4, and its 99th
-percentile stayed within 0.362 LSB. The sine has 33 cycles in 16384 samples. The agreement compares
-the model and the transistors on one mismatch draw at tt, three samples of 0.206, 0.183 and 0.040
+sample the worst major carry never exceeded 0.5 LSB, and its 99th percentile stayed within 0.375
+LSB. The sine has 33 cycles in 16384 samples. The agreement compares
+the model and the transistors on one mismatch draw at tt, three samples of 0.209, 0.161 and 0.152
 LSB. Before trim they differ by at most 0.032 LSB. After trim they end on different trim codes, cell
-7 one code apart in sample 1 and cells 5, 6 and 7 one, one and two codes apart in sample 2, and the
+7 one code apart in samples 1 and 2 and cells 6 and 7 one code apart each in sample 3, and the
 decisions behind those codes have not been read from the run. The row stays unmet.
 
 ### Calibration
@@ -156,10 +156,11 @@ decisions behind those codes have not been read from the run. The row stays unme
 |---|---|---|---|---|---|---|---|
 | Reset release to CAL_DONE (cal_time) | at most 64 cycles | 58 | 58 | 58 | extracted array, logic in Icarus | during calibration | sign-off |
 | Residual comparator offset over mismatch (comp_offset) | at most 0.07 mV | 0.0166 mV | 0.0244 mV | 0.0127 mV | schematic | none | sign-off |
-| Noise of one trim decision at 3 sigma (cal_noise) | at most 0.17 LSB | 0.463 LSB | 0.444 LSB | 0.509 LSB | estimate from .noise, extracted array | raw | sign-off |
-| Weight error of cells 5 to 7 (top_weights) | at most 0.35 LSB | 0.111 LSB | 0.034 LSB | 0.074 LSB | extracted array | raw | sign-off |
-| Trim step error (trim_steps) | at most 5 % | 1.4 % | 2.8 % | 0.5 % | extracted array | each trim bit alone | sign-off |
-| Widest gap between trim codes (trim_gap) | at most 0.22 LSB | 0.199 LSB | 0.199 LSB | 0.203 LSB | extracted array | every trim code | sign-off |
+| Noise of one trim decision at 3 sigma (cal_noise) | at most 0.17 LSB | 0.462 LSB | 0.443 LSB | 0.509 LSB | estimate from .noise, extracted array | raw | sign-off |
+| Weight error of cells 5 to 7 (top_weights) | at most 0.35 LSB | 0.050 LSB | 0.115 LSB | 0.032 LSB | extracted array | raw | sign-off |
+| Trim step error (trim_steps) | at most 5 % | 2.4 % | 2.3 % | 2.5 % | extracted array | each trim bit alone | sign-off |
+| Widest gap between trim codes (trim_gap) | at most 0.22 LSB | 0.207 LSB | 0.207 LSB | 0.208 LSB | extracted array | every trim code | sign-off |
+| Trim span, code 15 less code 0 (trim_span) | at least 3.0 LSB | 3.069 LSB | 3.065 LSB | 3.071 LSB | extracted array | codes 0 and 15 | sign-off |
 
 The decision noise misses its limit at every corner and stays printed as unmet. ngspice devices are
 silent in transient, so the figure is an estimate from two .noise analyses of the comparator's
@@ -170,10 +171,10 @@ attempts to reduce it are listed in the Design review.
 
 | Figure | Limit | tt | ss | ff | Source | Trim | Run |
 |---|---|---|---|---|---|---|---|
-| 127 to 128 step to 0.5 LSB at 1.08 V and 0 C (settle) | at most 800 ns | 19.2 ns | 27.2 ns | 15.1 ns | extracted array | raw | sign-off |
-| 127 to 128 step to 0.1 LSB (settle_fine) | at most 250 ns | 127 ns | 106 ns | 141 ns | extracted array | raw | sign-off |
-| 0 to 255 step to 0.5 LSB at 1.08 V and 0 C (settle_full) | at most 800 ns | 276 ns | 352 ns | 197 ns | extracted array | raw | sign-off |
-| Net glitch impulse at 127 to 128 (glitch) | at most 200 pV s | 14.8 pV s | 71.5 pV s | 41.1 pV s | extracted array | raw | sign-off |
+| 127 to 128 step to 0.5 LSB at 1.08 V and 0 C (settle) | at most 800 ns | 17.8 ns | 24.3 ns | 14.5 ns | extracted array | raw | sign-off |
+| 127 to 128 step to 0.1 LSB (settle_fine) | at most 250 ns | 131 ns | 95 ns | 142 ns | extracted array | raw | sign-off |
+| 0 to 255 step to 0.5 LSB at 1.08 V and 0 C (settle_full) | at most 800 ns | 276 ns | 352 ns | 196 ns | extracted array | raw | sign-off |
+| Net glitch impulse at 127 to 128 (glitch) | at most 200 pV s | 21.1 pV s | 61.4 pV s | 44.9 pV s | extracted array | raw | sign-off |
 | Lowest switch source node of cells 5 to 7 (driver_cascode) | at least 0.3 V | 0.478 V | 0.450 V | 0.479 V | extracted array | raw | sign-off |
 | Crossover of cell 7's switch gates over VDDD (driver_crossover) | at least 0.85 | 0.9999 | 0.9998 | 0.9999 | extracted array | raw | sign-off |
 
@@ -184,20 +185,17 @@ integral over one clock period of ROW against an ideal step at that edge.
 
 | Figure | Limit | tt | ss | ff | Source | Trim | Run |
 |---|---|---|---|---|---|---|---|
-| TIA loop phase margin, codes 0 and 255 (tia_pm) | at least 55 deg | unfinished | 85.5 deg | unfinished | extracted array | raw | sign-off |
-| DUMP follower phase margin (dump_pm) | at least 55 deg | unfinished | 83.6 deg | unfinished | extracted array | raw | sign-off |
-| Bias regulator phase margin (bias_pm) | at least 55 deg | 76.2 deg | 73.4 deg | 80.0 deg | extracted array | raw | sign-off |
+| TIA loop phase margin, codes 0 and 255 (tia_pm) | at least 55 deg | 81.7 deg | 85.5 deg | 77.0 deg | extracted array | raw | sign-off |
+| DUMP follower phase margin (dump_pm) | at least 55 deg | 79.9 deg | 83.6 deg | 76.3 deg | extracted array | raw | sign-off |
+| Bias regulator phase margin (bias_pm) | at least 55 deg | 76.2 deg | 73.5 deg | 80.0 deg | extracted array | raw | sign-off |
 | Preamplifier phase margin in auto-zero (preamp_pm) | at least 55 deg | 86.7 deg | 86.0 deg | 87.6 deg | schematic | none | sign-off |
 | TIA loop gain at 10 Hz at 1.08 V (tia_dc_gain) | at least 68 dB | 79.9 dB | 79.5 dB | 78.4 dB | extracted array | raw | sign-off |
-| Bias settling after the supply ramp (startup_vbn) | at most 8 us | 3.04 us | 3.70 us | 6.55 us | extracted array | raw | sign-off |
+| Bias settling after the supply ramp (startup_vbn) | at most 8 us | 3.05 us | 3.72 us | 6.50 us | extracted array | raw | sign-off |
 | OTA pairs and tails above saturation at 1.08 V (ota_headroom) | at least 0.05 V | 0.129 V | 0.075 V | 0.170 V | extracted array | raw | sign-off |
 | Bias regulator pair and tail above saturation at 1.08 V (bias_headroom) | at least 0.05 V | 0.188 V | 0.081 V | 0.285 V | extracted array | raw | sign-off |
 
 The phase margins of the TIA and the DUMP follower are the worse of the comparator auto-zeroing and
-holding. At tt and ff the bench's operating points did not converge within its 30 minutes. Three
-of its four states finished at ff in the sign-off run and at tt in a `signoff sim` run with guesses
-for the first operating point, and gave at least 84.2 deg at tt and 77.7 deg at ff for the TIA and
-79.9 and 76.4 deg for the follower. Both rows fail until the bench finishes.
+holding.
 
 ### Trim logic
 
@@ -218,8 +216,8 @@ and its fill, and fail on the block alone.
 
 | Figure | Limit | tt | ss | ff | Source | Trim | Run |
 |---|---|---|---|---|---|---|---|
-| Full scale, comparator idle (idd_fs, idd_fs_corners) | at most 45 uA | 32.8 uA | 32.0 uA | 33.3 uA | extracted array | calibrated | sign-off |
-| Calibration, comparator active (idd_cal) | at most 45 uA | 39.8 uA | 38.7 uA | 40.6 uA | extracted array, logic in Icarus | during calibration | sign-off |
+| Full scale, comparator idle (idd_fs, idd_fs_corners) | at most 45 uA | 32.9 uA | 32.0 uA | 33.4 uA | extracted array | calibrated | sign-off |
+| Calibration, comparator active (idd_cal) | at most 45 uA | 39.9 uA | 38.7 uA | 40.6 uA | extracted array, logic in Icarus | during calibration | sign-off |
 | Power of lc_cal, vectorless, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries | none | | 4.26 uW | 6.12 uW | stock flow, routed | | sign-off |
 
 Supply current is the sum over VDDA and VDDD. The idle figure is the mean over 0.6 us at code 255

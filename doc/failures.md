@@ -451,7 +451,9 @@ core with both loops opened has the operating point of the closed channel, and e
 by its own pair of ac sweeps while the other's probes stay at zero. Each sweep's operating point is
 kept, so no separate op is run. In `signoff sim` every operating point converged through dynamic
 gmin or source stepping, and each corner finished in 4 to 6 minutes. The ss figures, 85.47 and
-83.61 deg, equal those of the two copies.
+83.61 deg, equal those of the two copies. In the clean-clone run at commit 1ed29bb, with the resized
+trims, ten of the sixteen operating points at ff needed source stepping and that corner took 17
+minutes.
 
 For one commit the planted fault lost_unit was judged by top_weights in the array's configuration,
 which saved its thirteen model runs. The specification asks one planted circuit fault to move a
