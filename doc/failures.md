@@ -469,6 +469,6 @@ um. That brought the span to 3.007 LSB at ss, but the steps then came out 4.6 % 
 the 5 % limit, because a device shorter than the unit's 9 um gains about 3 % of current for each
 micron from ss to ff against the unit. A stack of the same devices alone at each corner's vbn showed
 that a wider device drifts the other way, so trims 1 to 3 now take 6 % more width and 8.45 to 8.55
-um lengths, which cancels the drift. The span is 3.065 to 3.071 LSB and each step sits within 2.5 %
+um lengths, which cancels the drift. The span is 3.065 to 3.071 LSB and each step sits within 2.6 %
 of its weight at every corner (`signoff run` of the array configuration, extracted array). The
 wider actives grow toward their gate spines, and DRC and LVS pass.
