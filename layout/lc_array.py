@@ -448,13 +448,12 @@ def draw(output):
         low = spine_of(y, False) + 300 if below else y - 180
         high = spine_of(y, True) + 700 if above else y + STRIP + 180
         row_segments = [segments[row, c] for c in range(COLUMNS)]
+        for c, segment in enumerate(row_segments):
+            for gx, length in gate_positions(c, segment.lengths):
+                box("GatPoly.drawing", gx, low, gx + length, high)
+
         # A wider segment grows toward its spine, where the gates run on anyway.
         grow_low = 0 if above else 1
-        for c, segment in enumerate(row_segments):
-            extra = segment.width - STRIP
-            for gx, length in gate_positions(c, segment.lengths):
-                box("GatPoly.drawing", gx, low - extra * grow_low,
-                    gx + length, high + extra * (1 - grow_low))
 
         # actives merge where neighbouring ends carry one net and one width
         def merged(c):
