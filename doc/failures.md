@@ -462,13 +462,14 @@ figure of the model, and lost_unit is that fault, so it is judged by model_carry
 ## Trim span short of 3 LSB
 
 The four trim sources of each top cell were sized for exactly 0.2, 0.4, 0.8 and 1.6 LSB at typical,
-so their span from code 0 to code 15 was 2.965 LSB at tt, 2.925 at ss and 2.999 at ff, short of
-the 3.0 LSB that the specification asks. The array bench now reads code 15 and holds the span in
-the trim_span row. A first resize shortened the devices of trims 1 to 3 from about 8.2 um to 7.7
-um. That brought the span to 3.007 LSB at ss, but the steps then came out 4.6 % heavy at ff against
-the 5 % limit, because a device shorter than the unit's 9 um gains about 3 % of current for each
-micron from ss to ff against the unit. A stack of the same devices alone at each corner's vbn showed
-that a wider device drifts the other way, so trims 1 to 3 now take 6 % more width and 8.45 to 8.55
-um lengths, which cancels the drift. The span is 3.065 to 3.071 LSB and each step sits within 2.6 %
-of its weight at every corner (`signoff run` of the array configuration, extracted array). The
-wider actives grow toward their gate spines, and DRC and LVS pass.
+so their span from code 0 to code 15 was 2.965 LSB at tt, 2.925 at ss and 2.999 at ff, short of the
+3.0 LSB that the specification asks. The array bench now reads code 15 and holds the span in the
+trim_span row. A first resize shortened the devices of trims 1 to 3 from about 8.2 um to 7.7 um. In
+`signoff sim` of the array bench that brought the span to 3.007 LSB at ss, but the steps then came
+out 4.6 % heavy at ff against the 5 % limit, because a device shorter than the unit's 9 um gains
+about 3 % of current for each micron from ss to ff against the unit. A stack of the same devices
+alone at each corner's vbn showed that a wider device drifts the other way, so trims 1 to 3 now take
+6 % more width and 8.45 to 8.55 um lengths, which cancels the drift. The span is 3.065 to 3.071 LSB
+and each step sits within 2.6 % of its weight at every corner (`signoff run` of the array
+configuration on a clean clone at commit c0db099, extracted array). The wider actives grow toward
+their gate spines, and DRC and LVS pass.
